@@ -1,0 +1,275 @@
+Design review
+=============
+
+The design is ``lna24``, a 24 GHz inductively degenerated cascode LNA on IHP
+SG13G2, built from the guardtile primitives (``rfnmos``, ``cascode``,
+``mirror``, ``cmim_array``, ``rppd_string``, ``guard_ring``, ``shield_line``
+and ``spiral``). Each primitive writes its layout and its SPICE subcircuit from
+one set of parameters, and ``signoff`` judges the LNA against the
+specification on the extracted netlist.
+
+Findings
+--------
+
+The table has one row for each failing case found against the plan in the
+architecture. Figures in rows R1 to R11 are hand estimates from the kit's
+model and interconnect files and from quick ideal-inductor simulations, not
+results of the finished design. Rows C1 to C5 come from a second review of the
+plan against the specification. Their figures are estimates as well, and none
+of those cases has been simulated yet.
+
+Status is given as of step 1 in the architecture's section Order of work. A
+row is covered when its test runs in CI now. An open row names the step that
+brings its test, and for C1 to C5 also the part that carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27 14
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - A reference set by an rppd from VDD has only about 0.3 V across R_REF
+       at SS and 1.2 V. At 1.08 V the bias current falls to 60 to 75% and
+       M1's drain drops from about 0.26 V to 0.15 to 0.17 V. S21 at SS and
+       125 C loses 0.4 to 1.9 dB, and only about 87% of samples meet the
+       specification's S21 limit where the Monte Carlo row needs 36 of 40 at
+       each temperature.
+     - high
+     - The bias comes from a self-biased reference with a start-up branch,
+       which does not follow VDD to first order. The sizing script treats SS,
+       125 C and 1.08 V as a binding case and keeps M1 50 mV above its
+       saturation voltage there, with a wider M2 finger where needed.
+     - ``signoff sim signoff/lna24.toml sp --schematic --corner ss_1v08
+       --at temp=-40,125`` prints ``s21_db``, ``idd_ma`` and M1's vds and
+       vdsat, and the sizing report records them.
+     - open, step 5
+   * - R2
+     - With the rppd reference the current is 1.22 to 1.37 times its TT
+       value at FF and -40 C and 0.45 to 0.64 times at SS, 125 C and 1.08 V.
+       Raising it to rescue R1 puts IDD at FF and -40 C at 8.2 to 10.2 mA,
+       over the specification's IDD limit.
+     - high
+     - The self-biased reference of R1. ``design/lna24.json`` carries IDD at
+       FF and -40 C and at SS and FF at 125 C together with S21 at the Monte
+       Carlo corner.
+     - The ``sp`` bench on the schematic at ``ff`` and -40 C and at
+       ``ss_1v08`` and 125 C, with the ratio of ``idd_ma`` reported.
+       ``make crossings`` adds SS with bcs passives and FF with wcs passives,
+       where a source referenced to VGS moves the other way.
+     - open, step 5 (crossings in step 7)
+   * - R3
+     - The kit's LVS deck counts separate TopMetal2 pieces inside the IND
+       marker as turns. A plain two-turn spiral with one underpass (w = 6 um,
+       s = 2 um, outer 120 um) is one piece and extracts as nr_r = 1 and
+       d = 108 um. A model fed those values gives 0.29 nH against 0.81 nH
+       drawn and moves S11 at 24 GHz from -21 dB to -4.7 dB, while the
+       deck's compare ignores nr_r and LVS stays clean.
+     - high
+     - The spiral is drawn in the symmetric crossover form, in which the
+       TopMetal2 pieces equal the turns. The L_S short fault is drawn across
+       the leads outside the IND marker.
+     - A pytest case runs the deck's extraction on each generated spiral,
+       including two and three turns with the same outline, and compares w,
+       s, d and nr_r with the drawn geometry.
+     - open, step 3
+   * - R4
+     - For nf = 16 and wf = 2 um the strip reads S G1 X G2 D G2 X G1 S, so
+       each M1 finger has a separate middle island. The layout holds 32 devices
+       and 16 middle nets against 2 devices and one middle net in a
+       two-device subcircuit. Series devices are not merged, and LVS of the
+       cascode fails on a clean build.
+     - high
+     - The ``cascode`` subcircuit writes one series pair per finger
+       (w = wf, ng = 1), each pair with its own middle node, repeated nf
+       times. Sizing characterises the same form.
+     - ``tests/test_netlist.py`` checks series pairs with distinct middle
+       nodes for nf = 1, 2 and 16. ``signoff run signoff/cells.toml`` passes
+       LVS of ``cascode_1x2``, ``cascode_2x2`` and ``cascode_16x2``.
+     - covered
+   * - R5
+     - With one wildcard pending row for the whole specification, a change
+       that moves S11 at FF and -40 C to -8 dB files under the wildcard once
+       the other rows are met. ``signoff`` then ends OPEN with exit 0 and CI
+       passes.
+     - high
+     - The locked pending list names each specification row on its own.
+       ``signoff`` fails a pending row under which nothing fails, so a met
+       row must leave the list and a later miss fails CI.
+     - Once S11 is met, a deliberate test-bug patch that scales L_G by 0.7
+       is applied to a copy, and ``signoff run`` must end FAIL, not OPEN.
+     - held by the locked pending list. The L_G fault test is open, step 6.
+   * - R6
+     - The plan's 43 minutes on 8 cores include 30 minutes of single-thread
+       ngspice runs, which take four times as long on 2 cores. The same CI
+       would need about 133 minutes against a limit of 60. The two tones at
+       23.95 and 24.05 GHz also need a 20 ns window.
+     - high
+     - Budgets are counted in core-minutes, 90 in all. The two tones move to
+       23.8 and 24.2 GHz, which share a 200 MHz grid and need a 5 ns window.
+       Each fault rebuilds only what its patch touches.
+     - Stage wall and CPU times are recorded in ``doc/ci_times.md`` from a
+       ``.ci/run`` pinned with ``taskset -c 0,1``.
+     - partly covered. Times are recorded in every step, so the row stays
+       open as a standing item.
+   * - R7
+     - At 27 C a sound design gives ``meets = 1`` in all 40 samples.
+       ``signoff`` refuses a group whose only figure is the same in every
+       sample, so the Monte Carlo row fails where the yield is 100%.
+     - medium
+     - The ``mc`` bench prints ``s11_max_db``, ``s21_db`` and ``nf_db`` of
+       each sample beside ``meets``.
+     - ``signoff run`` accepts the Monte Carlo row at ``ss_1v08`` and 27 C.
+     - open, step 5
+   * - R8
+     - TopMetal2 resistivity rises about 37% from 27 to 125 C, which raises
+       the coil resistance by about 17% in the skin regime and lowers Q from
+       15 to about 12.8. This costs 0.4 to 0.7 dB of S21 through L_D where
+       the margin is about 1 dB, while a model without a temperature term
+       still shows Q = 15.
+     - medium
+     - The pi model's resistors carry the temperature coefficient of
+       aluminium, as a square root in the skin regime. The datasheet prints
+       Q at 27 and 125 C.
+     - A pytest case simulates ``models/inductor2.lib`` in ngspice at 27 and
+       125 C and compares the resistance ratio with the hand value.
+     - open, step 3
+   * - R9
+     - ``signoff`` keeps the schematic's rfmode when it extracts, and the
+       extracted gate resistance is then the model card's, not the layout's.
+       For 16 fingers of 2 um, rfmode=0 gives about 3 ohm and rfmode=1
+       written as one instance about 43 ohm. With 10 ohm of L_G loss, S11 is
+       -18 dB in the first case and -9.2 dB in the second.
+     - medium
+     - Every RF device is written finger by finger with rfmode=1 and without
+       ``m=`` in the schematic, the sizing netlists and the extracted
+       netlist, so all three carry the same gate resistance and substrate
+       network. This costs gain, and wider fingers recover part of it.
+     - ``tests/test_netlist.py`` checks the finger-by-finger form with
+       rfmode=1. The gate-resistance study fits the series gate resistance
+       from Y11 at 24 GHz for rfmode=0 and for rfmode=1 written both ways,
+       and compares each with a hand value from the GatPoly sheet
+       resistance, the contact resistance and the finger geometry.
+     - partly covered. The study is open, step 4.
+   * - R10
+     - If the shared conversion used 2kT Rs in place of 4kT Rs, the bench
+       figure, the fitted noise parameters and the hand value at Ys = 1/50
+       would move together and the cross-check would still pass. Noise
+       parameters fitted to M1 rather than the LNA also differ by about
+       0.8 dB on a correct design.
+     - medium
+     - The reference F comes from output noise alone, as
+       N_total / (N_total - N_without_source), with a second run in which
+       the source resistor is noiseless. A second comparison uses noise
+       parameters fitted to the LNA itself.
+     - A deliberate test-bug patch that halves 4kT in the shared conversion
+       is applied to a copy, and the independent check must fail.
+     - open, step 5
+   * - R11
+     - ``signoff`` sets the circuit temperature and the 50 ohm source
+       follows it. At TT and 125 C a bench figure of 4.0 dB is 4.88 dB by the
+       290 K definition. The NF50 row then passes a design that misses the
+       specification's 4.5 dB.
+     - medium
+     - The source resistor is held at 290 K (temp = 16.85) and the load is
+       noiseless.
+     - The noise bench at TT and 125 C, run with and without the 290 K
+       source, differs by about 0.9 dB near 4 dB, and a test records it.
+     - open, step 5
+   * - C1
+     - A short or open inside a spiral passes every check. A two-turn L_G
+       whose TopMetal1 crossover lacks its TopVia2 at one end is open but
+       breaks no DRC rule. The kit's LVS deck ignores TopMetal1 and
+       TopMetal2 connections inside the IND marker and still reads the right
+       w, s, d and nr_r, and simulation uses the pi model, which leaves
+       every row passing. A stray via that shorts two turns passes in the same way.
+     - high
+     - An own check traces TopMetal1, TopVia2 and TopMetal2 with the IND
+       marker ignored and requires LA to reach LB by exactly one path that
+       runs through every turn.
+     - The check on each generated spiral. A spiral with a missing
+       TopVia2 and one with a stray via across two turns must fail it.
+     - open, step 3 (``spiral``)
+   * - C2
+     - None of the three recorded gain attempts reaches the S21 row or the
+       Monte Carlo row. At SS and 125 C the best prototype gives 7.9 dB at
+       1.2 V and 6.3 dB at 1.08 V. Winning back all of the 120 mV of supply
+       is worth about 1.6 dB and tuning out the middle node (pole near
+       60 GHz) about 0.6 dB, which together give about 8.5 dB at 1.08 V
+       against the specification's 10 dB. All three attempts keep one stage,
+       although the specification's current and area limits leave room for a
+       second.
+     - high
+     - One of the three recorded attempts is a two-stage LNA, the
+       degenerated cascode followed by an AC-coupled gain stage, within
+       8 mA and 0.5 mm2. It is compared with the other attempts on the
+       schematic at SS, 125 C and 1.08 V before any LNA layout is drawn.
+     - The ``sp`` bench on the schematic of each attempt at SS, 125 C and
+       1.08 V, with the best ``s21_db`` of each recorded in the sizing
+       report.
+     - open, steps 4 and 5 (sizing script and LNA schematic)
+   * - C3
+     - The start-up row can pass a bias reference that never starts. The
+       self-biased reference has a zero-current state, and if its start-up
+       branch is too weak at SS, -40 C and 1.08 V, the supply current settles
+       at leakage soon after the ramp. Then ``settle_ns`` is small and the
+       row passes, because no row judges ``idd_final_ma``. The 100 ns ramp
+       also couples charge that can start the loop where a slow supply would
+       not.
+     - high
+     - A row of our own holds the start-up bench's ``idd_final_ma`` within
+       5% of the operating-point current of the conducting reference. The
+       bench runs with a 100 ns and a 10 ms ramp at every corner and
+       temperature, 1.08 V included.
+     - The ``startup`` bench with both ramps under ``signoff run`` on the
+       schematic.
+     - open, step 5 (``startup`` bench)
+   * - C4
+     - The inductance of the RF leads is in no netlist, yet it is comparable
+       with L_S. With fT = 150 GHz, L_S is 53 pH, and a lead 50 um long and
+       10 um wide adds about 25 pH. Extraction gives only R and C. On
+       silicon Re(Zin) would rise from 50 to about 75 ohm and the gain fall
+       by about 1.9 dB, and leads at L_G and L_D detune their resonances in
+       the same way.
+     - high
+     - The spiral's inductance formula includes its leads up to the device
+       and the supply port, from their drawn length and width.
+       ``shield_line`` gets a series inductance in its model. The sizing
+       script uses both.
+     - A pytest case compares the lead term of a drawn lead 50 um long and
+       10 um wide with the hand value of about 25 pH, and the sizing report
+       gives L_S, L_G and L_D with their leads.
+     - open, steps 2 and 3 (``shield_line`` and ``spiral``), used by sizing
+       in step 4
+   * - C5
+     - The pi model fixes the spiral's series resistance at its 24 GHz skin
+       value, while ``mu_min`` is judged from 1 to 60 GHz. At 3 GHz the true
+       resistance is about 2.4 times lower, so about 5 ohm of damping that
+       does not exist sits in series with the input, where the 1 nH bond
+       wire resonates with C_CAS. A conditionally stable amplifier can then
+       pass the stability row.
+     - high
+     - The fixed series resistance is replaced by a small R-L ladder fitted
+       to the DC and skin-effect resistance from 1 to 60 GHz. Its resistors
+       keep the temperature term of R8.
+     - A pytest case compares the ladder's resistance with the formula at
+       1, 3, 24 and 60 GHz.
+     - open, step 3 (``spiral`` pi model)
+
+What held
+---------
+
+Some budgets of the plan gave no failing case. IDD at FF with bcs passives
+stays under the limit with a flat reference. S11 survives the crossings of
+passives against transistors, because a 2.5% shift of the resonance sits well
+inside a band of about 12%. The interconnect file gives a spiral Q of 17 to 22
+at 27 C, NF50 comes to about 3.1 to 3.4 dB at SS and 125 C, and the core takes
+0.2 to 0.3 mm2. Stability was not shown to fail either, but a bench that
+drives an ideal VDD at the core pins cannot exercise the C_CAS decoupling.
+The ``sp`` bench therefore feeds VDD through 1 nH of bond wire and prints
+``mu_min`` from 1 to 60 GHz, and C5 keeps the spiral model from damping that
+loop with loss it does not have.

@@ -1,0 +1,44 @@
+"""Multi-finger RF nMOS: nf fingers of width wf on one strip, sources and drains on Metal2 buses."""
+
+from guardtile import tech
+from guardtile.cell import Cell
+from guardtile.netlist import um
+from guardtile.primitives import fingers, params
+
+
+def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
+           name: str | None = None, kit: str = tech.KIT) -> Cell:
+    params.check_kit(kit)
+    params.check_count("nf", nf)
+    width = params.finger_width("wf", wf)
+    length = params.gate_length(l)
+    if name is None:
+        name = f"rfnmos_{nf}x{params.size_name(wf)}"
+        if length != tech.NMOS_L_MIN:
+            name += f"_l{params.size_name(l)}"
+        if dummies:
+            name += "_dummies"
+
+    cell = Cell.new(name, ("D", "G", "S", "B"), nf=nf, wf=wf, l=l, dummies=dummies)
+    islands = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
+    gates = [fingers.Finger("G", 0) for _ in range(nf)]
+    tied = None
+    if dummies:
+        islands = ["S", *islands, "S"]
+        gates = [fingers.Finger("dummy", 1), *gates, fingers.Finger("dummy", 1)]
+        tied = {"dummy": "S"}
+    boxes = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", tied=tied)
+    boxes["B"] = fingers.ptap_ring(cell)
+    for port in cell.subckt.ports:
+        layer = "Metal2" if port in ("D", "S") else "Metal1"
+        cell.port(port, layer, *boxes[port])
+    cell.boundary()
+
+    device = dict(w=um(width), l=um(length), ng=1, rfmode=1)
+    if dummies:
+        cell.subckt.add("XDUMMY_L", ("S", "S", "S", "B"), tech.NMOS_MODEL, **device)
+    for k in range(1, nf + 1):
+        cell.subckt.add(f"XM{k}", ("D", "G", "S", "B"), tech.NMOS_MODEL, **device)
+    if dummies:
+        cell.subckt.add("XDUMMY_R", (islands[-2], "S", "S", "B"), tech.NMOS_MODEL, **device)
+    return cell

@@ -1,0 +1,101 @@
+"""SG13G2 layers, grid and the rule values that the generators draw with.
+
+Every length is an integer number of nanometres, so every shape lands on the
+5 nm grid by construction. Rule names and values are those of the SG13G2
+layout rules (Rev. 0.4); the section is given beside each group.
+"""
+
+KIT = "ihp-sg13g2"
+
+# grid (SG13G2 layout rules, 3.1 Grid Rules)
+DBU_UM = 0.001
+GRID = 5
+
+# GDS layer and datatype (the kit's KLayout layer properties)
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+METALS = ("Metal1", "Metal2")
+
+# Activ (5.5)
+ACT_WIDTH = 150          # Act.a
+ACT_SPACE = 210          # Act.b
+ACT_EXTENSION = 230      # Act.c, source and drain beyond the gate
+
+# GatPoly (5.8)
+GAT_LENGTH_MIN = 130     # Gat.a1, 1.2 V nFET
+GAT_SPACE = 180          # Gat.b
+GAT_ENDCAP = 180         # Gat.c
+GAT_TO_ACTIV = 70        # Gat.d
+
+# pSD (5.10)
+PSD_ENCLOSE_ACTIV = 30   # pSD.c1, P+Activ in PWell
+PSD_TO_NACTIV = 180      # pSD.d
+PSD_TO_NGATE = 300       # pSD.j
+
+# Cont (5.14)
+CONT_SIZE = 160          # Cnt.a
+CONT_SPACE = 180         # Cnt.b
+CONT_ACTIV_ENCLOSE = 70  # Cnt.c
+CONT_POLY_ENCLOSE = 70   # Cnt.d
+CONT_POLY_TO_ACTIV = 140 # Cnt.e
+CONT_TO_GATE = 110       # Cnt.f
+CONT_PSD_OVERLAP = 90    # Cnt.g2
+
+# Metal1 (5.16)
+M1_WIDTH = 160           # M1.a
+M1_SPACE = 180           # M1.b
+M1_ENDCAP = 50           # M1.c1
+M1_AREA = 90000          # M1.d, in nm2
+M1_WIDE = 300            # M1.e, width above which the wide spacing applies
+M1_WIDE_SPACE = 220      # M1.e
+
+# Metal2 to Metal5 (5.17)
+MN_WIDTH = 200           # Mn.a
+MN_SPACE = 210           # Mn.b
+MN_ENCLOSE_VIA = 5       # Mn.c
+MN_ENDCAP = 50           # Mn.c1
+MN_AREA = 144000         # Mn.d, in nm2
+MN_WIDE = 390            # Mn.e
+MN_WIDE_SPACE = 240      # Mn.e
+
+# Via1 (5.19)
+VIA1_SIZE = 190          # V1.a
+VIA1_SPACE = 220         # V1.b
+VIA1_M1_ENCLOSE = 10     # V1.c
+VIA1_M1_ENDCAP = 50      # V1.c1
+
+# thin-oxide nMOS model (sg13_lv_nmos in the kit's ngspice library)
+NMOS_MODEL = "sg13_lv_nmos"
+NMOS_W_MIN = 150         # the model's wmin
+NMOS_L_MIN = GAT_LENGTH_MIN
+
+
+def on_grid(value_nm):
+    return value_nm % GRID == 0
+
+
+def snap_up(value_nm):
+    return -(-value_nm // GRID) * GRID
+
+
+def to_nm(value_um, name):
+    """Converts a length in um to nm and refuses one that is off the 5 nm grid."""
+    nm = round(value_um * 1000)
+    if abs(nm - value_um * 1000) > 1e-6 or not on_grid(nm):
+        raise ValueError(f"{name} = {value_um} um is off the 5 nm grid")
+    return nm

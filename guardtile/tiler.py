@@ -1,0 +1,94 @@
+"""Placement arithmetic: fingers on a shared diffusion strip, and rows and columns of cells.
+
+A diffusion strip is written as a sequence of islands and gates, for example
+S g D g S for two fingers or S g1 X g2 D for one cascode pair. The tiler
+gives every island and gate its x span; an island that carries contacts is
+wide enough for them, and a bare island (a cascode middle node) is as narrow
+as the caller allows. Drawing stays with the primitive.
+"""
+
+from dataclasses import dataclass
+
+from guardtile import tech
+
+
+@dataclass(frozen=True)
+class Span:
+    net: str
+    x0: int
+    x1: int
+    contacted: bool = True
+
+    @property
+    def center(self):
+        return (self.x0 + self.x1) // 2
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+
+def contacted_island(inner):
+    """Width of an island with one contact column: between two gates, or at an end of the strip."""
+    if inner:
+        return 2 * tech.CONT_TO_GATE + tech.CONT_SIZE
+    return tech.CONT_ACTIV_ENCLOSE + tech.CONT_SIZE + tech.CONT_TO_GATE
+
+
+def strip(islands, gates, length, bare_width=None):
+    """Places a diffusion strip from x = 0.
+
+    islands: net names, one more than gates; a name in lower case is a bare
+    island with no contact. gates: the gate net of each finger. Returns the
+    island spans and the gate spans.
+    """
+    if len(islands) != len(gates) + 1:
+        raise ValueError(f"a strip of {len(gates)} gates needs {len(gates) + 1} islands, not {len(islands)}")
+    if length < tech.GAT_LENGTH_MIN:
+        raise ValueError(f"l = {length / 1000} um is below {tech.GAT_LENGTH_MIN / 1000} um")
+    if bare_width is None:
+        bare_width = tech.GAT_SPACE
+
+    island_spans, gate_spans = [], []
+    x = 0
+    for index, net in enumerate(islands):
+        bare = net.islower()
+        end = index in (0, len(islands) - 1)
+        if bare and end:
+            raise ValueError("a bare island cannot end a strip")
+        if bare:
+            width = max(bare_width, tech.GAT_SPACE)
+        else:
+            width = contacted_island(inner=not end)
+        island_spans.append(Span(net, x, x + width, not bare))
+        x += width
+        if index < len(gates):
+            gate_spans.append(Span(gates[index], x, x + length))
+            x += length
+    return island_spans, gate_spans
+
+
+def row(widths, space, x0=0):
+    """Left edges of cells of the given widths placed left to right with a fixed space."""
+    edges = []
+    x = x0
+    for width in widths:
+        if width <= 0:
+            raise ValueError(f"a cell of width {width} cannot be placed")
+        edges.append(x)
+        x += width + space
+    return edges
+
+
+def grid(rows, columns, pitch_x, pitch_y, x0=0, y0=0):
+    """Lower-left corners of a rows x columns array, row by row from the bottom."""
+    if rows < 1 or columns < 1:
+        raise ValueError(f"an array needs at least one row and column, not {rows} x {columns}")
+    return [(x0 + c * pitch_x, y0 + r * pitch_y) for r in range(rows) for c in range(columns)]
+
+
+def strap(spans, y0, y1):
+    """A bar across a set of spans, from the first one's left edge to the last one's right edge."""
+    if not spans:
+        raise ValueError("a strap needs at least one span")
+    return (min(s.x0 for s in spans), y0, max(s.x1 for s in spans), y1)

@@ -1,0 +1,83 @@
+# guardtile
+
+guardtile is a Python library of RF layout primitives for IHP SG13G2, and the
+24 GHz inductively degenerated cascode LNA `lna24` that is built from them.
+Every primitive draws its GDS and writes its SPICE subcircuit from one set of
+parameters, so the layout, the netlist and the model agree by construction.
+The LNA is meant to show this by meeting its specification on the extracted
+netlist over corners and mismatch, clean in DRC and LVS.
+
+The first two primitives are drawn now.
+
+| primitive | parameters | ports | devices in the subcircuit |
+|---|---|---|---|
+| `rfnmos` | nf, wf, l, dummies | D G S B | nf instances of `sg13_lv_nmos` with w = wf, ng = 1, rfmode = 1 |
+| `cascode` | nf, wf, wf2, l | D G1 G2 S B | nf series pairs of `sg13_lv_nmos`, each pair with its own middle node |
+
+Both are drawn on one diffusion strip with vertical fingers. Every gate is
+contacted at both ends, sources and drains rise on Via1 to Metal2 stripes
+that join a source bus below the strip and a drain bus above it, and a
+closed ptap ring carries the bulk. In the cascode each input finger's drain
+island is the source of its own cascode finger, with no contact, so the
+middle node is as small as the poly rules allow. The cascode's second gate
+sits on a second row of poly heads, passing under the first row's Metal1
+bar. A wider cascode finger (`wf2`) needs a stepped diffusion, which is not
+drawn yet, so any `wf2` other than `wf` is refused. No subcircuit carries
+`m=`: every finger is its own instance, as `signoff` extracts it.
+
+```python
+from guardtile.primitives.rfnmos import rfnmos
+
+cell = rfnmos(nf=16, wf=2.0)          # lengths in um, on the 5 nm grid
+cell.write_gds("rfnmos_16x2.gds")
+cell.write_spice("rfnmos_16x2.spice")
+print(cell.ports["G"].box)            # ports are data: name, metal, box in nm
+```
+
+## Set-up
+
+Two commands, from the repository's root on a machine with the tools below:
+
+```
+make          # builds every layout and netlist, then runs signoff on each configuration
+make test     # builds, runs pytest, runs both signoff configurations whole, prints the open rows
+```
+
+`.ci/run` installs the Python packages of `requirements.txt` (and `make`, where
+it is missing) and calls `make test`.
+
+## Tools
+
+The project needs these tools on PATH: `signoff`, ngspice 45, Magic, Netgen
+and KLayout, with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+`signoff` is the project's sign-off. It runs the kit's DRC and LVS, the
+extraction and our benches over the corners, and judges every row of a
+configuration. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A run that ends `SIGNOFF OPEN` has failed only on rows that stand in
+`signoff/pending`, which lists every part of the specification not yet built
+or met.
+
+| configuration | contents | verdict now |
+|---|---|---|
+| `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows | PASS |
+| `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
+
+`signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
+specification. The limits copy is never edited, and rows leave the pending
+list only when their part is signed off.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `guardtile/tech.py` | SG13G2 layers, grid and rule values, each with its section of the SG13G2 layout rules |
+| `guardtile/cell.py` | the `Cell` that every primitive returns |
+| `guardtile/netlist.py` | subcircuits and instances written as SPICE |
+| `guardtile/tiler.py` | fingers on a shared strip, rows and columns |
+| `guardtile/primitives/` | one module for each primitive |
+| `guardtile/cellset.py` | the cells that `make` builds |
+| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
+| `signoff/` | configurations, the locked limits copy and the pending list |
+| `tests/` | pytest suites |
+| `doc/` | the design review table and the CI stage times |
