@@ -15,8 +15,10 @@ The table has one row for each failing case found against the plan in the
 architecture. Figures in rows R1 to R11 are hand estimates from the kit's
 model and interconnect files and from quick ideal-inductor simulations, not
 results of the finished design. Rows C1 to C5 come from a second review of the
-plan against the specification. Their figures are estimates as well, and none
-of those cases has been simulated yet.
+plan against the specification. Their figures are estimates as well. Only C2
+has been run so far, on the cascode core alone, because the others concern
+parts that are not built yet. Rows S1 onwards were found while building the
+primitives, from their extracted netlists.
 
 Status is given as of step 1 in the architecture's section Order of work. A
 row is covered when its test runs in CI now. An open row names the step that
@@ -193,7 +195,7 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        runs through every turn.
      - The check on each generated spiral. A spiral with a missing
        TopVia2 and one with a stray via across two turns must fail it.
-     - open, step 3 (``spiral``)
+     - open, listed under ``guardtile:cell:spiral``, step 3
    * - C2
      - None of the three recorded gain attempts reaches the S21 row or the
        Monte Carlo row. At SS and 125 C the best prototype gives 7.9 dB at
@@ -210,8 +212,14 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        schematic at SS, 125 C and 1.08 V before any LNA layout is drawn.
      - The ``sp`` bench on the schematic of each attempt at SS, 125 C and
        1.08 V, with the best ``s21_db`` of each recorded in the sizing
-       report.
-     - open, steps 4 and 5 (sizing script and LNA schematic)
+       report. In step 1 the case held on the core alone: ``signoff sim
+       signoff/cells.toml mag --corner ss --at temp=125 --at vdd=1.08`` gives
+       the extracted ``cascode_16x2`` at 3.5 mA a maximum available gain of
+       9.7 dB (7.1 dB with ``--schematic``), against 14.3 dB at 1.2 V, so a
+       single stage of that core cannot reach 10 dB at the Monte Carlo
+       corner.
+     - still open, listed under ``guardtile:study:sizing``, steps 4 and 5
+       (sizing script and LNA schematic)
    * - C3
      - The start-up row can pass a bias reference that never starts. The
        self-biased reference has a zero-current state, and if its start-up
@@ -227,7 +235,7 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        temperature, 1.08 V included.
      - The ``startup`` bench with both ramps under ``signoff run`` on the
        schematic.
-     - open, step 5 (``startup`` bench)
+     - open, listed under ``guardtile:bench:startup``, step 5
    * - C4
      - The inductance of the RF leads is in no netlist, yet it is comparable
        with L_S. With fT = 150 GHz, L_S is 53 pH, and a lead 50 um long and
@@ -243,8 +251,12 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - A pytest case compares the lead term of a drawn lead 50 um long and
        10 um wide with the hand value of about 25 pH, and the sizing report
        gives L_S, L_G and L_D with their leads.
-     - open, steps 2 and 3 (``shield_line`` and ``spiral``), used by sizing
-       in step 4
+     - open, listed under ``guardtile:cell:spiral`` and
+       ``guardtile:cell:shield_line``, steps 2 and 3, used by sizing in
+       step 4. The run ``signoff run signoff/cells.toml`` of step 1 gives the
+       extracted 16 x 2 um device an fT of 46 to 63 GHz at 0.15 mA/um, so
+       L_S is nearer 130 to 170 pH than 53 pH, and a 25 pH lead is still
+       15 to 20% of it.
    * - C5
      - The pi model fixes the spiral's series resistance at its 24 GHz skin
        value, while ``mu_min`` is judged from 1 to 60 GHz. At 3 GHz the true
@@ -258,7 +270,23 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        keep the temperature term of R8.
      - A pytest case compares the ladder's resistance with the formula at
        1, 3, 24 and 60 GHz.
-     - open, step 3 (``spiral`` pi model)
+     - open, listed under ``guardtile:cell:spiral``, step 3
+   * - S1
+     - The extracted ``cascode_16x2`` couples its drain to the input gate
+       through about 1.1 fF of wiring capacitance (the D to G1 capacitors of
+       ``signoff extract signoff/cells.toml cascode_16x2``). The core is then
+       only conditionally stable at 24 GHz: in ``signoff run
+       signoff/cells.toml`` the ``mag`` bench at TT and 27 C gives k = 0.79,
+       so its figure is the maximum stable gain, 17.6 dB. The drain bus
+       already sits below the G1 heads, so no drain stripe crosses the G1
+       bar, and what is left comes from the drain's Metal2 near the G1 poly.
+     - medium
+     - Raise the drain stripes to Metal3 over the diffusion, or shield them
+       with the G2 net, and let the LNA's matching networks carry the
+       stability margin meanwhile.
+     - The ``mag`` bench prints ``k_factor`` at every corner, and
+       ``tests/test_crosscheck.py`` compares it with scikit-rf.
+     - open, found in step 1
 
 What held
 ---------

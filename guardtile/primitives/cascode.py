@@ -24,7 +24,7 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
     for k in range(nf):
         outer = "D" if k % 2 == 0 else "S"
         islands += [f"mid{k + 1}", outer]
-        pair = [fingers.Finger("G1", 0), fingers.Finger("G2", 1)]
+        pair = [fingers.Finger("G1", bottom=0, top="high"), fingers.Finger("G2", bottom=1, top="low")]
         gates += pair if k % 2 == 0 else pair[::-1]
     bare = fingers.bare_island_width(length)
     boxes = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S",

@@ -1,10 +1,13 @@
 """Drawing shared by the finger devices: one diffusion strip, gate heads in rows, straps and a ptap ring.
 
-The strip runs along x with the fingers vertical. Every gate is contacted at
-both ends, on a poly head in row 0 (next to the diffusion) or row 1 (beyond
-it); a row-1 gate passes under the row-0 Metal1 bar without touching it, so
-two gate nets can share one strip. Sources and drains rise on Via1 to Metal2
-stripes that run down to the source bus and up to the drain bus. Each gate
+The strip runs along x with the fingers vertical, and every gate is contacted
+at both ends on a poly head. Sources rise on Via1 to Metal2 stripes that run
+down to a source bus, past the bottom head rows; a gate in bottom row 1
+passes under the row-0 Metal1 bar, so two gate nets can share one strip.
+Drains rise to a drain bus that sits between the top head rows: a gate whose
+top head is "low" lies under the bus, one whose top head is "high" lies
+beyond it, so no drain stripe crosses the bar of a high gate. The cascode
+puts its input gate high, which keeps the drain off the input. Each gate
 net's Metal1 bars are joined by a connector at the left or right side.
 """
 
@@ -25,7 +28,8 @@ BUS_GAP = 300
 @dataclass
 class Finger:
     net: str
-    row: int
+    bottom: int = 0
+    top: str = "high"
 
 
 def head_overhang(length):
@@ -34,14 +38,8 @@ def head_overhang(length):
 
 
 def bare_island_width(length):
-    """A middle island wide enough for a row-1 gate to pass a row-0 head."""
+    """A middle island wide enough for a gate to pass its neighbour's head."""
     return tech.snap_up(head_overhang(length) + tech.GAT_SPACE)
-
-
-def head_offsets(row):
-    """Distance of a head row's near and far edges from the diffusion edge."""
-    near = HEAD_GAP + row * ROW_PITCH
-    return near, near + HEAD
 
 
 def contact_center(span, first, last):
@@ -52,9 +50,37 @@ def contact_center(span, first, last):
     return span.center
 
 
-def mirrored(width, near, far):
-    """The same band above the diffusion and below it."""
-    return [(width + near, width + far), (-far, -near)]
+class Rows:
+    """Head rows as y bands: the bottom rows below the diffusion, then the low row, bus and high row above it."""
+
+    def __init__(self, width, bus_width):
+        self.width = width
+        self.bus_width = bus_width
+        self.bus_y0 = width + HEAD_GAP + HEAD + BUS_GAP
+        self.bus_y1 = self.bus_y0 + bus_width
+
+    def bottom(self, row):
+        near = HEAD_GAP + row * ROW_PITCH
+        return -near - HEAD, -near
+
+    def top(self, kind):
+        if kind == "low":
+            y0 = self.width + HEAD_GAP
+        elif kind == "high":
+            y0 = self.bus_y1 + BUS_GAP
+        else:
+            raise ValueError(f"a top head is low or high, not {kind!r}")
+        return y0, y0 + HEAD
+
+    def heads(self, finger):
+        return [self.top(finger.top), self.bottom(finger.bottom)]
+
+
+def bar(y0, y1):
+    """The Metal1 bar over a head row's contacts, kept clear of the diffusion's Metal1."""
+    if y0 >= 0:
+        return y0 + tech.CONT_POLY_ENCLOSE, y1
+    return y0, y1 - tech.CONT_POLY_ENCLOSE
 
 
 def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
@@ -63,9 +89,11 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
 
     gates: one Finger per gate. connectors: gate net -> "left", "right" or
     "both". tied: gate net -> island net, for dummies whose gates are tied to
-    an island (their heads sit in row 1). Returns the port boxes by net.
+    the nearest island of that net (their top heads are low, their bottom
+    heads in row 1). Returns the port boxes by net.
     """
     tied = tied or {}
+    rows = Rows(width, bus_width)
     island_spans, gate_spans = tiler.strip(islands, [g.net for g in gates], length, bare_width)
     cell.box("Activ", 0, 0, island_spans[-1].x1, width)
 
@@ -88,15 +116,15 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     overhang = head_overhang(length)
     heads = {}
     for finger, span in zip(gates, gate_spans):
-        near, far = head_offsets(finger.row)
+        (top0, top1), (bottom0, bottom1) = rows.heads(finger)
         hx0 = span.x0 - overhang
         hx1 = max(hx0 + HEAD, span.x1)
-        cell.box("GatPoly", span.x0, -far, span.x1, width + far)
-        for y0, y1 in mirrored(width, near, far):
+        cell.box("GatPoly", span.x0, bottom0, span.x1, top1)
+        for y0, y1 in rows.heads(finger):
             cell.box("GatPoly", hx0, y0, hx1, y1)
             cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE, hx0 + tech.CONT_POLY_ENCLOSE, y0 + tech.CONT_POLY_ENCLOSE,
                          hx1 - tech.CONT_POLY_ENCLOSE, y0 + tech.CONT_POLY_ENCLOSE + tech.CONT_SIZE)
-        heads.setdefault(finger.net, []).append((hx0, hx1, finger.row))
+        heads.setdefault(finger.net, []).append((hx0, hx1, finger))
 
     # gate bars and side connectors
     all_heads = [h for hs in heads.values() for h in hs]
@@ -109,44 +137,45 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     bar_trim = tech.CONT_POLY_ENCLOSE - tech.M1_ENDCAP
     ports = {}
     for net, side in connectors.items():
-        near, far = head_offsets(heads[net][0][2])
+        finger = heads[net][0][2]
+        bands = [bar(*band) for band in rows.heads(finger)]
         x0 = sides["left"][0] if side in ("left", "both") else min(h[0] for h in heads[net]) + bar_trim
         x1 = sides["right"][1] if side in ("right", "both") else max(h[1] for h in heads[net]) - bar_trim
-        for y0, y1 in mirrored(width, near + tech.CONT_POLY_ENCLOSE, far):
+        for y0, y1 in bands:
             cell.box("Metal1", x0, y0, x1, y1)
         for name, (cx0, cx1) in sides.items():
             if side in (name, "both"):
-                cell.box("Metal1", cx0, -far, cx1, width + far)
+                cell.box("Metal1", cx0, bands[1][0], cx1, bands[0][1])
                 ports.setdefault(net, (cx0, 0, cx1, width))
 
-    # dummy gates tied to an island
+    # dummy gates tied to an island: by Metal1 at the top, by Via1 to its stripe at the bottom
     for net, island_net in tied.items():
-        for hx0, hx1, row in heads[net]:
+        for hx0, hx1, finger in heads[net]:
             candidates = [i for i, s in stripes.items() if s[0] == island_net]
             nearest = min(candidates, key=lambda i: abs(stripes[i][1] - (hx0 + hx1) // 2))
             center = stripes[nearest][1]
-            near, far = head_offsets(row)
             px0 = min(hx0 + bar_trim, center - tech.VIA1_SIZE // 2 - tech.VIA1_M1_ENDCAP)
             px1 = max(hx1 - bar_trim, center + tech.VIA1_SIZE // 2 + tech.VIA1_M1_ENDCAP)
-            for y0, y1 in mirrored(width, near + tech.CONT_POLY_ENCLOSE, far):
-                cell.box("Metal1", px0, y0, px1, y1)
-                vy0 = y0 + (y1 - y0 - tech.VIA1_SIZE) // 2 // tech.GRID * tech.GRID
-                cell.box("Via1", center - tech.VIA1_SIZE // 2, vy0, center + tech.VIA1_SIZE // 2, vy0 + tech.VIA1_SIZE)
-                stripes[nearest][2] = min(stripes[nearest][2], vy0 - tech.MN_ENDCAP)
-                stripes[nearest][3] = max(stripes[nearest][3], vy0 + tech.VIA1_SIZE + tech.MN_ENDCAP)
+            (top0, top1), (bottom0, bottom1) = [bar(*band) for band in rows.heads(finger)]
+            cell.box("Metal1", px0, top0, px1, top1)
+            cell.box("Metal1", center - STRIPE // 2, width - edge, center + STRIPE // 2, top0)
+            cell.box("Metal1", px0, bottom0, px1, bottom1)
+            vy0 = bottom0 + (bottom1 - bottom0 - tech.VIA1_SIZE) // 2 // tech.GRID * tech.GRID
+            cell.box("Via1", center - tech.VIA1_SIZE // 2, vy0, center + tech.VIA1_SIZE // 2, vy0 + tech.VIA1_SIZE)
+            stripes[nearest][2] = min(stripes[nearest][2], vy0 - tech.MN_ENDCAP)
 
     # Metal2 stripes and buses
-    reach = max(max(s[3] for s in stripes.values()) - width, head_offsets(max(g.row for g in gates))[1])
-    bus_x0, bus_x1 = sides["left"][0], sides["right"][1]
-    bus_y = width + reach + BUS_GAP
-    ports[drain_net] = cell.box("Metal2", bus_x0, bus_y, bus_x1, bus_y + bus_width)
-    ports[source_net] = cell.box("Metal2", bus_x0, -reach - BUS_GAP - bus_width, bus_x1, -reach - BUS_GAP)
+    reach = -min(min(s[2] for s in stripes.values()), rows.bottom(max(g.bottom for g in gates))[0])
+    drain_x0 = min(s[1] for s in stripes.values() if s[0] == drain_net) - STRIPE // 2
+    ports[drain_net] = cell.box("Metal2", drain_x0, rows.bus_y0, sides["right"][1], rows.bus_y1)
+    source_y1 = -reach - BUS_GAP
+    ports[source_net] = cell.box("Metal2", sides["left"][0], source_y1 - bus_width, sides["right"][1], source_y1)
     for net, center, y0, y1 in stripes.values():
         x0, x1 = center - STRIPE // 2, center + STRIPE // 2
         if net == drain_net:
-            cell.box("Metal2", x0, y0, x1, bus_y + bus_width)
+            cell.box("Metal2", x0, y0, x1, rows.bus_y1)
         elif net == source_net:
-            cell.box("Metal2", x0, -reach - BUS_GAP - bus_width, x1, y1)
+            cell.box("Metal2", x0, source_y1 - bus_width, x1, y1)
         else:
             raise ValueError(f"{cell.name}: island net {net} has no bus")
     return ports

@@ -21,11 +21,12 @@ def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
 
     cell = Cell.new(name, ("D", "G", "S", "B"), nf=nf, wf=wf, l=l, dummies=dummies)
     islands = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
-    gates = [fingers.Finger("G", 0) for _ in range(nf)]
+    gates = [fingers.Finger("G", bottom=0, top="high") for _ in range(nf)]
     tied = None
     if dummies:
         islands = ["S", *islands, "S"]
-        gates = [fingers.Finger("dummy", 1), *gates, fingers.Finger("dummy", 1)]
+        dummy = fingers.Finger("dummy", bottom=1, top="low")
+        gates = [dummy, *gates, dummy]
         tied = {"dummy": "S"}
     boxes = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", tied=tied)
     boxes["B"] = fingers.ptap_ring(cell)

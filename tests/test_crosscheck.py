@@ -1,0 +1,136 @@
+"""Second simulations of the figures that the rows of signoff/cells.toml report.
+
+Each bench deck runs here on the netlist that `signoff extract` writes, at TT
+and 27 C, and its figure is compared with one from a separate simulation that
+shares none of the bench's arithmetic: its own bias search by interpolation,
+its own analysis, and scikit-rf for the two-port algebra.
+"""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from guardtile import build, spice
+
+REPO = Path(__file__).resolve().parents[1]
+FT_READ_HZ = 10e9
+LOW_HZ = 1e9
+F0_HZ = 24e9
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    build.build(REPO / "build")
+    cells = ["rfnmos_16x2", "cascode_16x2"]
+    result = subprocess.run(["signoff", "extract", "signoff/cells.toml", *cells], cwd=REPO,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    paths = {cell: REPO / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    for path in paths.values():
+        assert path.is_file(), f"{path} was not written"
+    return paths
+
+
+def header(cell_file, title):
+    return "\n".join([title, *spice.corner_lines("tt", 27), ".param vdd=1.2", f".include {cell_file}", ""])
+
+
+def bench(name, cell_file, folder, names):
+    title, body = (REPO / "benches" / f"{name}.sp").read_text().split("\n", 1)
+    return spice.run(header(cell_file, title) + body, folder, names)
+
+
+def gate_for_current(cell_file, folder, circuit, source, target_a):
+    """Gate voltage for a drain current, by a DC sweep read back and interpolated in numpy."""
+    deck = header(cell_file, "gate sweep") + circuit + f"""
+.control
+dc Vgate 0.4 1.2 1e-3
+let drain = -{source}#branch
+wrdata sweep.txt drain
+echo "swept = 1"
+.endc
+.end
+"""
+    spice.run(deck, folder, ["swept"])
+    gate, drain = np.loadtxt(Path(folder) / "sweep.txt", usecols=(0, 1), unpack=True)
+    assert drain[0] < target_a < drain[-1], "the sweep does not span the bias current"
+    assert np.all(np.diff(drain) > 0), "the drain current does not rise with the gate"
+    return float(np.interp(target_a, drain, gate))
+
+
+def y_parameters(cell_file, folder, circuit, frequencies):
+    """Y-parameters from two AC runs, each driving one port with the other shorted."""
+    start, stop, points = frequencies
+    deck = header(cell_file, "two-port by AC runs") + circuit + f"""
+Vport1 p1 0 dc 0 ac 1
+Cport1 p1 g 1
+Vport2 p2 0 dc 0 ac 0
+Cport2 p2 d 1
+.control
+ac lin {points} {start} {stop}
+let i11 = -vport1#branch
+let i21 = -vport2#branch
+wrdata drive1.txt i11 i21
+alter Vport1 ac = 0
+alter Vport2 ac = 1
+ac lin {points} {start} {stop}
+let i12 = -vport1#branch
+let i22 = -vport2#branch
+wrdata drive2.txt i12 i22
+echo "done = 1"
+.endc
+.end
+"""
+    spice.run(deck, folder, ["done"])
+    first = np.loadtxt(Path(folder) / "drive1.txt", ndmin=2)
+    second = np.loadtxt(Path(folder) / "drive2.txt", ndmin=2)
+    frequency = first[:, 0]
+    y = np.empty((len(frequency), 2, 2), dtype=complex)
+    y[:, 0, 0] = first[:, 1] + 1j * first[:, 2]
+    y[:, 1, 0] = first[:, 4] + 1j * first[:, 5]
+    y[:, 0, 1] = second[:, 1] + 1j * second[:, 2]
+    y[:, 1, 1] = second[:, 4] + 1j * second[:, 5]
+    return frequency, y
+
+
+def test_ft_of_the_extracted_rfnmos(extracted, tmp_path):
+    cell = extracted["rfnmos_16x2"]
+    figures = bench("ft", cell, tmp_path / "bench", ["ft_ghz", "id_ma", "vgs_v"])
+
+    bias = "Xdut d g 0 0 rfnmos_16x2\nVdrain d 0 dc 0.6\nVgate bias 0 dc 0.8\nLgate bias g 1e6\n"
+    gate = gate_for_current(cell, tmp_path / "sweep", bias, "vdrain", 4.8e-3)
+    assert figures["vgs_v"] == pytest.approx(gate, abs=2e-3)
+    assert figures["id_ma"] == pytest.approx(4.8, rel=1e-3)
+
+    circuit = bias.replace("dc 0.8", f"dc {gate:.6f}").replace("Vdrain d 0 dc 0.6", "Vdrain drain 0 dc 0.6\nLdrain drain d 1e6")
+    frequency, y = y_parameters(cell, tmp_path / "yparams", circuit, (LOW_HZ, FT_READ_HZ, 10))
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=skrf.network.y2s(y, z0=50), z0=50)
+    read = int(np.argmin(abs(frequency - FT_READ_HZ)))
+    ft_from_h21 = FT_READ_HZ * abs(network.h[read, 1, 0]) / 1e9
+    low = int(np.argmin(abs(frequency - LOW_HZ)))
+    ft_from_y = y[low, 1, 0].real / y[low, 0, 0].imag * LOW_HZ / 1e9
+
+    assert spice.agree(figures["ft_ghz"], ft_from_h21, 0.15), (figures["ft_ghz"], ft_from_h21)
+    assert spice.agree(figures["ft_ghz"], ft_from_y, 0.15), (figures["ft_ghz"], ft_from_y)
+
+
+def test_mag_of_the_extracted_cascode(extracted, tmp_path):
+    cell = extracted["cascode_16x2"]
+    figures = bench("mag", cell, tmp_path / "bench", ["mag_db", "k_factor", "id_ma"])
+
+    circuit = ("Xdut d g g2 0 0 cascode_16x2\nVsupply supply 0 dc 1.2\nLsupply supply d 1e6\n"
+               "Vg2 g2 0 dc 1.2\nVgate bias 0 dc 0.8\nLgate bias g 1e6\n")
+    gate = gate_for_current(cell, tmp_path / "sweep", circuit, "vsupply", 3.5e-3)
+    frequency, y = y_parameters(cell, tmp_path / "yparams", circuit.replace("dc 0.8", f"dc {gate:.6f}"),
+                                (F0_HZ, F0_HZ, 1))
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=skrf.network.y2s(y, z0=50), z0=50)
+    k_factor = float(network.stability[0])
+    gain = network.max_gain[0] if k_factor >= 1 else network.max_stable_gain[0]
+    gain_db = float(10 * np.log10(gain))
+
+    assert figures["k_factor"] == pytest.approx(k_factor, rel=0.05)
+    assert abs(figures["mag_db"] - gain_db) < 0.5, (figures["mag_db"], gain_db)
