@@ -1,10 +1,9 @@
 """Placement arithmetic: fingers on a shared diffusion strip, and rows and columns of cells.
 
-A diffusion strip is written as a sequence of islands and gates, for example
-S g D g S for two fingers or S g1 X g2 D for one cascode pair. The tiler
-gives every island and gate its x span; an island that carries contacts is
-wide enough for them, and a bare island (a cascode middle node) is as narrow
-as the caller allows. Drawing stays with the primitive.
+A strip is written as a sequence of islands and gates, for example S g D g S
+for two fingers or S g1 x g2 D for one cascode pair. Contacted islands are
+as wide as their contact column needs, bare ones (a cascode middle node) as
+narrow as the caller allows, and the primitive does the drawing.
 """
 
 from dataclasses import dataclass

@@ -1,7 +1,7 @@
 """Second simulations of the figures that the rows of signoff/cells.toml report.
 
-Each bench deck runs here on the netlist that `signoff extract` writes, at TT
-and 27 C, and its figure is compared with one from a separate simulation that
+Each bench deck runs here at TT and 27 C on the netlist that `signoff extract`
+writes and on the schematic, and its figure is compared with one from a separate simulation that
 shares none of the bench's arithmetic: its own bias search by interpolation,
 its own analysis, and scikit-rf for the two-port algebra.
 """
@@ -14,11 +14,23 @@ import pytest
 import skrf
 
 from guardtile import build, spice
+from guardtile.primitives.cascode import cascode
+from guardtile.primitives.rfnmos import rfnmos
 
 REPO = Path(__file__).resolve().parents[1]
 FT_READ_HZ = 10e9
 LOW_HZ = 1e9
 F0_HZ = 24e9
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematic")
+    paths = {}
+    for cell in (rfnmos(nf=16, wf=2.0), cascode(nf=16, wf=2.0)):
+        paths[cell.name] = folder / f"{cell.name}.spice"
+        cell.write_spice(paths[cell.name])
+    return paths
 
 
 @pytest.fixture(scope="module")
@@ -97,8 +109,9 @@ echo "done = 1"
     return frequency, y
 
 
-def test_ft_of_the_extracted_rfnmos(extracted, tmp_path):
-    cell = extracted["rfnmos_16x2"]
+@pytest.mark.parametrize("view", ["extracted", "schematic"])
+def test_ft_of_the_rfnmos(view, request, tmp_path):
+    cell = request.getfixturevalue(view)["rfnmos_16x2"]
     figures = bench("ft", cell, tmp_path / "bench", ["ft_ghz", "id_ma", "vgs_v"])
 
     bias = "Xdut d g 0 0 rfnmos_16x2\nVdrain d 0 dc 0.6\nVgate bias 0 dc 0.8\nLgate bias g 1e6\n"
@@ -118,8 +131,11 @@ def test_ft_of_the_extracted_rfnmos(extracted, tmp_path):
     assert spice.agree(figures["ft_ghz"], ft_from_y, 0.15), (figures["ft_ghz"], ft_from_y)
 
 
-def test_mag_of_the_extracted_cascode(extracted, tmp_path):
-    cell = extracted["cascode_16x2"]
+# The extracted core has k below 1 at TT and 27 C and the schematic above it,
+# so the two views exercise both branches of the bench's gain formula.
+@pytest.mark.parametrize("view, stable", [("extracted", False), ("schematic", True)])
+def test_gain_of_the_cascode(view, stable, request, tmp_path):
+    cell = request.getfixturevalue(view)["cascode_16x2"]
     figures = bench("mag", cell, tmp_path / "bench", ["mag_db", "k_factor", "id_ma"])
 
     circuit = ("Xdut d g g2 0 0 cascode_16x2\nVsupply supply 0 dc 1.2\nLsupply supply d 1e6\n"
@@ -129,8 +145,26 @@ def test_mag_of_the_extracted_cascode(extracted, tmp_path):
                                 (F0_HZ, F0_HZ, 1))
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=skrf.network.y2s(y, z0=50), z0=50)
     k_factor = float(network.stability[0])
+    assert (k_factor >= 1) == stable
     gain = network.max_gain[0] if k_factor >= 1 else network.max_stable_gain[0]
     gain_db = float(10 * np.log10(gain))
 
     assert figures["k_factor"] == pytest.approx(k_factor, rel=0.05)
     assert abs(figures["mag_db"] - gain_db) < 0.5, (figures["mag_db"], gain_db)
+
+
+def test_ft_bench_fails_where_the_bias_is_out_of_reach(tmp_path):
+    """A one-finger device cannot carry 4.8 mA inside the gate sweep, so the bench must fail, not report."""
+    small = rfnmos(nf=1, wf=1.0).subckt.text().replace("rfnmos_1x1", "rfnmos_16x2")
+    cell_file = tmp_path / "small.spice"
+    cell_file.write_text(small)
+    with pytest.raises(spice.SpiceError, match="reported an error"):
+        bench("ft", cell_file, tmp_path / "bench", ["ft_ghz", "id_ma", "vgs_v"])
+
+
+def test_gain_bench_fails_where_the_bias_is_out_of_reach(tmp_path):
+    small = cascode(nf=1, wf=0.5).subckt.text().replace("cascode_1x0p5", "cascode_16x2")
+    cell_file = tmp_path / "small.spice"
+    cell_file.write_text(small)
+    with pytest.raises(spice.SpiceError, match="reported an error"):
+        bench("mag", cell_file, tmp_path / "bench", ["mag_db", "k_factor", "id_ma"])

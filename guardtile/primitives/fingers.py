@@ -1,14 +1,11 @@
 """Drawing shared by the finger devices: one diffusion strip, gate heads in rows, straps and a ptap ring.
 
-The strip runs along x with the fingers vertical, and every gate is contacted
-at both ends on a poly head. Sources rise on Via1 to Metal2 stripes that run
-down to a source bus, past the bottom head rows; a gate in bottom row 1
-passes under the row-0 Metal1 bar, so two gate nets can share one strip.
-Drains rise to a drain bus that sits between the top head rows: a gate whose
-top head is "low" lies under the bus, one whose top head is "high" lies
-beyond it, so no drain stripe crosses the bar of a high gate. The cascode
-puts its input gate high, which keeps the drain off the input. Each gate
-net's Metal1 bars are joined by a connector at the left or right side.
+Every gate is contacted at both ends on a poly head, and a gate can pass
+under another row's Metal1 bar, so two gate nets share one strip. Sources
+fall on Metal2 stripes to a source bus below the head rows. Drains rise to a
+drain bus that sits between a "low" top row and a "high" one, so no drain
+stripe crosses the bar of a high gate, which is where the cascode puts its
+input.
 """
 
 from dataclasses import dataclass
@@ -116,10 +113,10 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     overhang = head_overhang(length)
     heads = {}
     for finger, span in zip(gates, gate_spans):
-        (top0, top1), (bottom0, bottom1) = rows.heads(finger)
+        top, bottom = rows.heads(finger)
         hx0 = span.x0 - overhang
         hx1 = max(hx0 + HEAD, span.x1)
-        cell.box("GatPoly", span.x0, bottom0, span.x1, top1)
+        cell.box("GatPoly", span.x0, bottom[0], span.x1, top[1])
         for y0, y1 in rows.heads(finger):
             cell.box("GatPoly", hx0, y0, hx1, y1)
             cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE, hx0 + tech.CONT_POLY_ENCLOSE, y0 + tech.CONT_POLY_ENCLOSE,
