@@ -63,6 +63,23 @@ or met.
 | `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows | PASS |
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
 
+The rows of `signoff/cells.toml` are measured by our benches on the
+extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. The worst
+points below come from `signoff run signoff/cells.toml` in the CI run of
+commit 297bf1f, whose stage times are in `doc/ci_times.md`.
+
+| row | bench | worst point | limit |
+|---|---|---|---|
+| `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 45.9 GHz at SS, 125 C | at least 30 GHz |
+| `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.3 dB at SS, 125 C | at least 10 dB |
+
+Each figure is compared at TT and 27 C with a second simulation in
+`tests/test_crosscheck.py`: fT with h21 and gm / Cgg from Y-parameters of two
+AC runs, the gain with scikit-rf's maximum available or stable gain from the
+same Y-parameters. The extracted cascode has k below 1 at TT (0.79 at 27 C),
+so its figure there is the maximum stable gain; the design review table
+keeps that open as finding S1.
+
 `signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
 specification. The limits copy is never edited, and rows leave the pending
 list only when their part is signed off.
@@ -81,3 +98,6 @@ list only when their part is signed off.
 | `signoff/` | configurations, the locked limits copy and the pending list |
 | `tests/` | pytest suites |
 | `doc/` | the design review table and the CI stage times |
+
+`make bench` times the generators on one core: a 64-finger cascode and the
+whole cell set, drawn and written to GDS and SPICE.
