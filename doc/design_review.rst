@@ -18,7 +18,7 @@ results of the finished design. Rows C1 to C5 come from a second review of the
 plan against the specification. Their figures are estimates as well. Only C2
 has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 onwards were found while building the
-primitives, from their extracted netlists.
+primitives.
 
 Status is given as of step 1 in the architecture's section Order of work. A
 row is covered when its test runs in CI now. An open row names the step that
@@ -287,6 +287,22 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - The ``mag`` bench prints ``k_factor`` at every corner, and
        ``tests/test_crosscheck.py`` compares it with scikit-rf.
      - open, found in step 1
+   * - S2
+     - At the least finger pitch each island has one Metal2 stripe of
+       0.21 um, which the SG13G2 process specification (section 2.15) allows
+       0.6 mA for 11 years at 105 C. An inner island feeds two fingers, so a
+       finger may carry 0.3 mA, which is 0.15 mA/um for 2 um fingers and
+       0.075 mA/um for 4 um fingers. An 8 x 4 um input device biased at the
+       published 0.15 mA/um would exceed it by a factor of two, and the
+       specification runs to 125 C, where the limits are tighter still.
+     - medium
+     - Each finger device computes its rating from its drawn contacts, vias
+       and stripes, sizes its buses to carry it, and writes it in the first
+       line of its subcircuit. The sizing script must keep the bias under
+       the rating, or the strip must stack Metal3 on its stripes.
+     - ``tests/test_layout.py`` checks the rating against hand values
+       (16 x 2 um: 4.8 mA) and that every bus carries it.
+     - partly covered. The sizing limit is open, step 4.
 
 What held
 ---------

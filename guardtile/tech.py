@@ -79,6 +79,20 @@ VIA1_SPACE = 220         # V1.b
 VIA1_M1_ENCLOSE = 10     # V1.c
 VIA1_M1_ENDCAP = 50      # V1.c1
 
+# maximum DC currents for 11 years at 105 C (SG13G2 process specification, 2.15)
+IMAX_CONT_MA = 0.3       # JMAXCNT, per contact
+IMAX_VIA1_MA = 0.4       # JMAXVIA1, per via
+IMAX_M2_NARROW_MA = 0.6  # IMAXM2, for a Metal2 line 0.2 to 0.3 um wide
+JMAX_M2_MA_UM = 2.0      # JMAXM2, for a Metal2 line wider than 0.3 um
+M2_NARROW = 300
+
+
+def metal2_capacity_ma(width_nm):
+    if width_nm <= M2_NARROW:
+        return IMAX_M2_NARROW_MA
+    return JMAX_M2_MA_UM * width_nm / 1000
+
+
 # thin-oxide nMOS model (sg13_lv_nmos in the kit's ngspice library)
 NMOS_MODEL = "sg13_lv_nmos"
 NMOS_W_MIN = 150         # the model's wmin

@@ -153,18 +153,16 @@ def test_gain_of_the_cascode(view, stable, request, tmp_path):
     assert abs(figures["mag_db"] - gain_db) < 0.5, (figures["mag_db"], gain_db)
 
 
-def test_ft_bench_fails_where_the_bias_is_out_of_reach(tmp_path):
-    """A one-finger device cannot carry 4.8 mA inside the gate sweep, so the bench must fail, not report."""
-    small = rfnmos(nf=1, wf=1.0).subckt.text().replace("rfnmos_1x1", "rfnmos_16x2")
-    cell_file = tmp_path / "small.spice"
-    cell_file.write_text(small)
-    with pytest.raises(spice.SpiceError, match="reported an error"):
-        bench("ft", cell_file, tmp_path / "bench", ["ft_ghz", "id_ma", "vgs_v"])
 
-
-def test_gain_bench_fails_where_the_bias_is_out_of_reach(tmp_path):
-    small = cascode(nf=1, wf=0.5).subckt.text().replace("cascode_1x0p5", "cascode_16x2")
+# A one-finger device cannot carry the bench's current inside its gate sweep,
+# so each bench must fail rather than report a figure.
+@pytest.mark.parametrize("name, small, figures", [
+    ("ft", rfnmos(nf=1, wf=1.0), ["ft_ghz", "id_ma", "vgs_v"]),
+    ("mag", cascode(nf=1, wf=0.5), ["mag_db", "k_factor", "id_ma"]),
+])
+def test_bench_fails_where_the_bias_is_out_of_reach(name, small, figures, tmp_path):
+    impostor = "rfnmos_16x2" if name == "ft" else "cascode_16x2"
     cell_file = tmp_path / "small.spice"
-    cell_file.write_text(small)
+    cell_file.write_text(small.subckt.text().replace(small.name, impostor))
     with pytest.raises(spice.SpiceError, match="reported an error"):
-        bench("mag", cell_file, tmp_path / "bench", ["mag_db", "k_factor", "id_ma"])
+        bench(name, cell_file, tmp_path / "bench", figures)

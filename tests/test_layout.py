@@ -103,3 +103,25 @@ def test_cascode_middle_islands_carry_no_contact(tmp_path):
     contacted = islands.interacting(contacts)
     assert islands.count() == 1 + 2 * 2
     assert contacted.count() == 1 + 2
+
+
+@pytest.mark.parametrize("cell, rating_ma", [
+    # one Metal2 stripe of 0.21 um carries 0.6 mA and feeds two fingers
+    (rfnmos(nf=16, wf=2.0), 16 * 0.3),
+    (rfnmos(nf=1, wf=1.0), 0.6),
+    (cascode(nf=16, wf=2.0), 16 * 0.3),
+    # one contact of 0.3 mA per island feeds two fingers
+    (rfnmos(nf=4, wf=0.5), 4 * 0.15),
+    # dummies carry no current, so the end islands feed one finger each
+    (rfnmos(nf=1, wf=1.0, dummies=True), 0.6),
+])
+def test_current_rating(cell, rating_ma):
+    assert cell.params["imax_ma"] == pytest.approx(rating_ma)
+    assert f"at most {rating_ma:.3g} mA" in cell.subckt.text()
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+def test_buses_carry_the_rating(cell):
+    for port in ("D", "S"):
+        x0, y0, x1, y1 = cell.ports[port].box
+        assert min(x1 - x0, y1 - y0) / 1000 * tech.JMAX_M2_MA_UM >= cell.params["imax_ma"] - 1e-9

@@ -12,11 +12,11 @@ def instance_lines(text):
 
 
 def test_rfnmos_port_order():
-    assert rfnmos(nf=4, wf=2.0).subckt.text().splitlines()[0] == ".subckt rfnmos_4x2 D G S B"
+    assert ".subckt rfnmos_4x2 D G S B\n" in rfnmos(nf=4, wf=2.0).subckt.text()
 
 
 def test_cascode_port_order():
-    assert cascode(nf=2, wf=2.0).subckt.text().splitlines()[0] == ".subckt cascode_2x2 D G1 G2 S B"
+    assert ".subckt cascode_2x2 D G1 G2 S B\n" in cascode(nf=2, wf=2.0).subckt.text()
 
 
 @pytest.mark.parametrize("nf", [1, 4, 16])

@@ -27,13 +27,9 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
         pair = [fingers.Finger("G1", bottom=0, top="high"), fingers.Finger("G2", bottom=1, top="low")]
         gates += pair if k % 2 == 0 else pair[::-1]
     bare = fingers.bare_island_width(length)
-    boxes = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S",
-                         bare_width=bare)
-    boxes["B"] = fingers.ptap_ring(cell)
-    for port in cell.subckt.ports:
-        layer = "Metal2" if port in ("D", "S") else "Metal1"
-        cell.port(port, layer, *boxes[port])
-    cell.boundary()
+    boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S", nf,
+                                     bare_width=bare)
+    fingers.finish(cell, boxes, current_ma)
 
     device = dict(w=um(width), l=um(length), ng=1, rfmode=1)
     for k in range(1, nf + 1):

@@ -20,6 +20,7 @@ CONNECTOR = 280
 RING = tech.CONT_SIZE + 2 * tech.CONT_ACTIV_ENCLOSE
 RING_MARGIN = 300
 BUS_GAP = 300
+BUS_MIN = 1000
 
 
 @dataclass
@@ -80,34 +81,47 @@ def bar(y0, y1):
     return y0, y1 - tech.CONT_POLY_ENCLOSE
 
 
-def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
-         tied=None, bus_width=1000, bare_width=None):
+def draw(cell, islands, gates, width, length, connectors, drain_net, source_net, paths,
+         tied=None, bus_width=BUS_MIN, bare_width=None):
     """Draws the strip and its wiring into cell, with the diffusion from y = 0 to width.
 
-    gates: one Finger per gate. connectors: gate net -> "left", "right" or
+    gates: one Finger per gate. paths: the parallel drain-to-source paths,
+    each carrying one finger's current. connectors: gate net -> "left", "right" or
     "both". tied: gate net -> island net, for dummies whose gates are tied to
     the nearest island of that net (their top heads are low, their bottom
-    heads in row 1). Returns the port boxes by net.
+    heads in row 1). Returns the port boxes by net and the largest drain
+    current in mA that the wiring carries within the kit's current limits.
     """
     tied = tied or {}
-    rows = Rows(width, bus_width)
     island_spans, gate_spans = tiler.strip(islands, [g.net for g in gates], length, bare_width)
     cell.box("Activ", 0, 0, island_spans[-1].x1, width)
 
     # source and drain columns
     edge = tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP
     stripes = {}
+    finger_limits = []
     for index, span in enumerate(island_spans):
         if not span.contacted:
             continue
         center = contact_center(span, index == 0, index == len(island_spans) - 1)
         x0 = center - tech.CONT_SIZE // 2
-        cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE,
-                     x0, tech.CONT_ACTIV_ENCLOSE, x0 + tech.CONT_SIZE, width - tech.CONT_ACTIV_ENCLOSE)
+        contacts = cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE,
+                                x0, tech.CONT_ACTIV_ENCLOSE, x0 + tech.CONT_SIZE, width - tech.CONT_ACTIV_ENCLOSE)
         cell.box("Metal1", center - STRIPE // 2, edge, center + STRIPE // 2, width - edge)
-        cell.cut_row("Via1", tech.VIA1_SIZE, tech.VIA1_SPACE, center - tech.VIA1_SIZE // 2, edge + tech.VIA1_M1_ENDCAP,
-                     center + tech.VIA1_SIZE // 2, width - edge - tech.VIA1_M1_ENDCAP)
+        vias = cell.cut_row("Via1", tech.VIA1_SIZE, tech.VIA1_SPACE, center - tech.VIA1_SIZE // 2,
+                            edge + tech.VIA1_M1_ENDCAP, center + tech.VIA1_SIZE // 2, width - edge - tech.VIA1_M1_ENDCAP)
         stripes[index] = [span.net, center, edge, width - edge]
+
+        # Contacts and vias alternate along the Metal1 stripe, so it carries only local current.
+        driven = sum(1 for g in (index - 1, index) if 0 <= g < len(gates) and gates[g].net not in tied)
+        capacity = min(contacts * tech.IMAX_CONT_MA, vias * tech.IMAX_VIA1_MA, tech.metal2_capacity_ma(STRIPE))
+        if driven:
+            finger_limits.append(capacity / driven)
+
+    # buses wide enough for every finger at its limit
+    current_ma = min(finger_limits) * paths
+    needed = tech.snap_up(round(1000 * current_ma / tech.JMAX_M2_MA_UM))
+    rows = Rows(width, max(bus_width, needed))
 
     # gate fingers and heads
     overhang = head_overhang(length)
@@ -166,16 +180,17 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     drain_x0 = min(s[1] for s in stripes.values() if s[0] == drain_net) - STRIPE // 2
     ports[drain_net] = cell.box("Metal2", drain_x0, rows.bus_y0, sides["right"][1], rows.bus_y1)
     source_y1 = -reach - BUS_GAP
-    ports[source_net] = cell.box("Metal2", sides["left"][0], source_y1 - bus_width, sides["right"][1], source_y1)
+    source_y0 = source_y1 - rows.bus_width
+    ports[source_net] = cell.box("Metal2", sides["left"][0], source_y0, sides["right"][1], source_y1)
     for net, center, y0, y1 in stripes.values():
         x0, x1 = center - STRIPE // 2, center + STRIPE // 2
         if net == drain_net:
             cell.box("Metal2", x0, y0, x1, rows.bus_y1)
         elif net == source_net:
-            cell.box("Metal2", x0, source_y1 - bus_width, x1, y1)
+            cell.box("Metal2", x0, source_y0, x1, y1)
         else:
             raise ValueError(f"{cell.name}: island net {net} has no bus")
-    return ports
+    return ports, current_ma
 
 
 def ptap_ring(cell, margin=RING_MARGIN):
@@ -206,3 +221,15 @@ def ptap_ring(cell, margin=RING_MARGIN):
     cell.box("pSD", x0 - grow, y0 + RING + grow, x0 + RING + grow, y1 - RING - grow)
     cell.box("pSD", x1 - RING - grow, y0 + RING + grow, x1 + grow, y1 - RING - grow)
     return sides[2]
+
+
+def finish(cell, boxes, current_ma):
+    """Closes a finger device: the ptap ring as B, every port labelled, the boundary and the current rating."""
+    cell.params["imax_ma"] = round(current_ma, 4)
+    cell.subckt.comment = (f"wiring carries at most {current_ma:.3g} mA of drain current "
+                           "within the kit's limits for 11 years at 105 C")
+    boxes = dict(boxes, B=ptap_ring(cell))
+    for port in cell.subckt.ports:
+        layer = "Metal2" if port in ("D", "S") else "Metal1"
+        cell.port(port, layer, *boxes[port])
+    cell.boundary()

@@ -28,12 +28,8 @@ def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
         dummy = fingers.Finger("dummy", bottom=1, top="low")
         gates = [dummy, *gates, dummy]
         tied = {"dummy": "S"}
-    boxes = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", tied=tied)
-    boxes["B"] = fingers.ptap_ring(cell)
-    for port in cell.subckt.ports:
-        layer = "Metal2" if port in ("D", "S") else "Metal1"
-        cell.port(port, layer, *boxes[port])
-    cell.boundary()
+    boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", nf, tied=tied)
+    fingers.finish(cell, boxes, current_ma)
 
     device = dict(w=um(width), l=um(length), ng=1, rfmode=1)
     if dummies:

@@ -25,6 +25,14 @@ bar. A wider cascode finger (`wf2`) needs a stepped diffusion, which is not
 drawn yet, so any `wf2` other than `wf` is refused. No subcircuit carries
 `m=`: every finger is its own instance, as `signoff` extracts it.
 
+Each finger device also rates its own wiring. From the contacts, vias and
+Metal2 stripes it has drawn, and the current limits of the SG13G2 process
+specification (section 2.15, 11 years at 105 C), it finds the largest drain
+current it can carry, sizes its buses for that current and writes the
+figure in the first line of its subcircuit and in `cell.params["imax_ma"]`.
+At the least finger pitch a finger carries at most 0.3 mA, so a 16 x 2 um
+device is rated for 4.8 mA (0.15 mA/um).
+
 ```python
 from guardtile.primitives.rfnmos import rfnmos
 
