@@ -5,9 +5,12 @@ PYTHON ?= python3
 CONFIGS := signoff/cells.toml signoff/lna24.toml
 export TIMEFORMAT := stage %R s wall, %U s user, %S s sys
 
-.PHONY: all build signoff test pytest signoff-cells signoff-lna24 pending bench clean
+.PHONY: all deps build signoff test pytest signoff-cells signoff-lna24 pending bench clean
 
-all: build signoff
+all: deps build signoff
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 build:
 	$(PYTHON) -m guardtile.build build
@@ -16,7 +19,7 @@ signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the test command of the README, called by .ci/run
-test:
+test: deps
 	@echo "== build"; time $(MAKE) --no-print-directory build
 	@echo "== pytest"; time $(MAKE) --no-print-directory pytest
 	@echo "== signoff run signoff/cells.toml"; time $(MAKE) --no-print-directory signoff-cells

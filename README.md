@@ -14,15 +14,18 @@ The first two primitives are drawn now.
 | `rfnmos` | nf, wf, l, dummies | D G S B | nf instances of `sg13_lv_nmos` with w = wf, ng = 1, rfmode = 1 |
 | `cascode` | nf, wf, wf2, l | D G1 G2 S B | nf series pairs of `sg13_lv_nmos`, each pair with its own middle node |
 
-Both are drawn on one diffusion strip with vertical fingers. Every gate is
-contacted at both ends, sources and drains rise on Via1 to Metal2 stripes
-that join a source bus below the strip and a drain bus above it, and a
-closed ptap ring carries the bulk. In the cascode each input finger's drain
-island is the source of its own cascode finger, with no contact, so the
-middle node is as small as the poly rules allow. The cascode's second gate
-sits on a second row of poly heads, passing under the first row's Metal1
-bar. A wider cascode finger (`wf2`) needs a stepped diffusion, which is not
-drawn yet, so any `wf2` other than `wf` is refused. No subcircuit carries
+Both are drawn on one diffusion strip with vertical fingers, and every gate
+is contacted at both ends on poly heads. Sources fall on Via1 and Metal2
+stripes to a source bus below the strip. Drains rise to a drain bus that
+runs between the rows of gate heads above the strip, so no drain stripe
+crosses the bar of a gate whose heads lie beyond the bus. The cascode puts
+its input gate there and its cascode gate, an AC ground, below the bus; at
+the bottom the cascode gate passes under the input gate's Metal1 bar to a
+second row. Each input finger's drain island is the source of its own
+cascode finger, with no contact, so the middle node is as small as the poly
+rules allow. A closed ptap ring carries the bulk. A wider cascode finger
+(`wf2`) needs a stepped diffusion, which is not drawn yet, so any `wf2`
+other than `wf` is refused. No subcircuit carries
 `m=`: every finger is its own instance, as `signoff` extracts it.
 
 Each finger device also rates its own wiring. From the contacts, vias and
@@ -51,8 +54,8 @@ make          # builds every layout and netlist, then runs signoff on each confi
 make test     # builds, runs pytest, runs both signoff configurations whole, prints the open rows
 ```
 
-`.ci/run` installs the Python packages of `requirements.txt` (and `make`, where
-it is missing) and calls `make test`.
+Both first install the Python packages of `requirements.txt` with pip.
+`.ci/run` also installs `make` where it is missing, and calls `make test`.
 
 ## Tools
 
