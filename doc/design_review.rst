@@ -213,11 +213,12 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - The ``sp`` bench on the schematic of each attempt at SS, 125 C and
        1.08 V, with the best ``s21_db`` of each recorded in the sizing
        report. In step 1 the case held on the core alone: ``signoff sim
-       signoff/cells.toml mag --corner ss --at temp=125 --at vdd=1.08`` gives
-       the extracted ``cascode_16x2`` at 3.5 mA a maximum available gain of
-       9.7 dB (7.1 dB with ``--schematic``), against 14.3 dB at 1.2 V, so a
-       single stage of that core cannot reach 10 dB at the Monte Carlo
-       corner.
+       signoff/cells.toml mag --corner ss --at temp=125 --at vdd=1.08,1.2``
+       on commit 74a6c39 gives the extracted ``cascode_16x2`` at 3.5 mA a
+       maximum available gain of 9.6 dB at 1.08 V against 14.1 dB at 1.2 V
+       (7.1 and 10.5 dB with ``--schematic``, whose devices carry the
+       model's pre-layout parasitics). A single stage of that core cannot
+       reach 10 dB at the Monte Carlo corner.
      - still open, listed under ``guardtile:study:sizing``, steps 4 and 5
        (sizing script and LNA schematic)
    * - C3
@@ -253,10 +254,10 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        gives L_S, L_G and L_D with their leads.
      - open, listed under ``guardtile:cell:spiral`` and
        ``guardtile:cell:shield_line``, steps 2 and 3, used by sizing in
-       step 4. The run ``signoff run signoff/cells.toml`` of step 1 gives the
-       extracted 16 x 2 um device an fT of 46 to 63 GHz at 0.15 mA/um, so
-       L_S is nearer 130 to 170 pH than 53 pH, and a 25 pH lead is still
-       15 to 20% of it.
+       step 4. The run ``signoff run signoff/cells.toml`` in the CI run of
+       commit 74a6c39 gives the extracted 16 x 2 um device an fT of 44 to
+       62 GHz at 0.15 mA/um, so L_S is nearer 130 to 180 pH than 53 pH, and
+       a 25 pH lead is still 14 to 20% of it.
    * - C5
      - The pi model fixes the spiral's series resistance at its 24 GHz skin
        value, while ``mu_min`` is judged from 1 to 60 GHz. At 3 GHz the true
@@ -276,8 +277,10 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        through about 1.1 fF of wiring capacitance (the D to G1 capacitors of
        ``signoff extract signoff/cells.toml cascode_16x2``). The core is then
        only conditionally stable at 24 GHz: in ``signoff run
-       signoff/cells.toml`` the ``mag`` bench at TT and 27 C gives k = 0.79,
-       so its figure is the maximum stable gain, 17.6 dB. The drain bus
+       signoff/cells.toml`` (the CI run of commit 74a6c39) the ``mag`` bench
+       gives k from 0.69 at FF and -40 C to 1.04 at SS and 125 C, so at most
+       points its figure is the maximum stable gain (16.9 dB at TT and 27 C,
+       k = 0.78). The drain bus
        already sits below the G1 heads, so no drain stripe crosses the G1
        bar, and what is left comes from the drain's Metal2 near the G1 poly.
      - medium

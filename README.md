@@ -77,19 +77,19 @@ or met.
 The rows of `signoff/cells.toml` are measured by our benches on the
 extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. The worst
 points below come from `signoff run signoff/cells.toml` in the CI run of
-commit 297bf1f, whose stage times are in `doc/ci_times.md`.
+commit 74a6c39, whose stage times are in `doc/ci_times.md`.
 
 | row | bench | worst point | limit |
 |---|---|---|---|
-| `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 45.9 GHz at SS, 125 C | at least 30 GHz |
-| `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.3 dB at SS, 125 C | at least 10 dB |
+| `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 44.4 GHz at SS, 125 C | at least 30 GHz |
+| `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.1 dB at SS, 125 C | at least 10 dB |
 
 Each figure is compared at TT and 27 C with a second simulation in
 `tests/test_crosscheck.py`: fT with h21 and gm / Cgg from Y-parameters of two
 AC runs, the gain with scikit-rf's maximum available or stable gain from the
-same Y-parameters. The extracted cascode has k below 1 at TT (0.79 at 27 C),
-so its figure there is the maximum stable gain; the design review table
-keeps that open as finding S1.
+same Y-parameters. The extracted cascode has k from 0.69 (FF, -40 C) to 1.04
+(SS, 125 C), so at most points its figure is the maximum stable gain. The
+design review table keeps that open as finding S1.
 
 `signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
 specification. The limits copy is never edited, and rows leave the pending
