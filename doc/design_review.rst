@@ -306,6 +306,22 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - ``tests/test_layout.py`` checks the rating against hand values
        (16 x 2 um: 4.8 mA) and that every bus carries it.
      - partly covered. The sizing limit is open, step 4.
+   * - S3
+     - The schematic and the extracted netlist rest on different forms of
+       the kit's model. Our subcircuits leave ``pre_layout`` at its default
+       of 1, which adds the card's estimate of the wiring around each finger,
+       while ``signoff`` writes ``pre_layout=0`` with Magic's own wiring
+       capacitance. The same 16 x 2 um cascode at SS and 125 C then gives
+       10.5 dB on the schematic and 14.1 dB extracted at 1.2 V (the runs of
+       C2). No field solver is installed, so it is not known which lies
+       nearer to silicon, and a design sized on the extracted figure alone
+       may be optimistic.
+     - medium
+     - The sizing script carries both figures for every binding case and
+       sizes on the lower one, and the datasheet says which form each
+       figure comes from.
+     - The sizing report, with both forms at the binding cases.
+     - open, step 4
 
 What held
 ---------
