@@ -63,8 +63,8 @@ class Cell:
             raise ValueError(f"{self.name}: no room for a {layer} cut in {x0},{y0},{x1},{y1}")
         span_x = columns * size + (columns - 1) * space
         span_y = rows * size + (rows - 1) * space
-        left = x0 + tech.snap_up((x1 - x0 - span_x) // 2 - tech.GRID + 1)
-        bottom = y0 + tech.snap_up((y1 - y0 - span_y) // 2 - tech.GRID + 1)
+        left = x0 + (x1 - x0 - span_x) // 2 // tech.GRID * tech.GRID
+        bottom = y0 + (y1 - y0 - span_y) // 2 // tech.GRID * tech.GRID
         for i in range(columns):
             for j in range(rows):
                 x = left + i * (size + space)
