@@ -112,6 +112,8 @@ def test_cascode_middle_islands_carry_no_contact(tmp_path):
     (cascode(nf=16, wf=2.0), 16 * 0.3),
     # one contact of 0.3 mA per island feeds two fingers
     (rfnmos(nf=4, wf=0.5), 4 * 0.15),
+    # two contacts (0.6 mA) but one via of 0.4 mA per island
+    (rfnmos(nf=2, wf=0.7), 2 * 0.2),
     # dummies carry no current, so the end islands feed one finger each
     (rfnmos(nf=1, wf=1.0, dummies=True), 0.6),
 ])
@@ -125,3 +127,8 @@ def test_buses_carry_the_rating(cell):
     for port in ("D", "S"):
         x0, y0, x1, y1 = cell.ports[port].box
         assert min(x1 - x0, y1 - y0) / 1000 * tech.JMAX_M2_MA_UM >= cell.params["imax_ma"] - 1e-9
+
+
+@pytest.mark.parametrize("width_nm, capacity_ma", [(200, 0.6), (300, 0.6), (305, 0.61), (1000, 2.0)])
+def test_metal2_capacity_either_side_of_the_narrow_limit(width_nm, capacity_ma):
+    assert tech.metal2_capacity_ma(width_nm) == pytest.approx(capacity_ma)

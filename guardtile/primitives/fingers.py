@@ -82,7 +82,7 @@ def bar(y0, y1):
 
 
 def draw(cell, islands, gates, width, length, connectors, drain_net, source_net, paths,
-         tied=None, bus_width=BUS_MIN, bare_width=None):
+         tied=None, bare_width=None):
     """Draws the strip and its wiring into cell, with the diffusion from y = 0 to width.
 
     gates: one Finger per gate. paths: the parallel drain-to-source paths,
@@ -121,7 +121,7 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     # buses wide enough for every finger at its limit
     current_ma = min(finger_limits) * paths
     needed = tech.snap_up(round(1000 * current_ma / tech.JMAX_M2_MA_UM))
-    rows = Rows(width, max(bus_width, needed))
+    rows = Rows(width, max(BUS_MIN, needed))
 
     # gate fingers and heads
     overhang = head_overhang(length)
