@@ -17,19 +17,44 @@ LAYERS = {
     "GatPoly": (5, 0),
     "Cont": (6, 0),
     "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
     "pSD": (14, 0),
-    "Via1": (19, 0),
+    "RES": (24, 0),
+    "IND": (27, 0),
+    "IND.pin": (27, 2),
+    "IND.text": (27, 25),
+    "SalBlock": (28, 0),
     "NWell": (31, 0),
+    "MIM": (36, 0),
+    "TEXT": (63, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
+    "NoMetFiller": (160, 0),
     "prBoundary": (189, 4),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia1": (125, 0),
+    "TopVia2": (133, 0),
 }
 
-METALS = ("Metal1", "Metal2")
+# metals with their drawing, pin (datatype 2) and text (datatype 25) layers
+METAL_NUMBERS = {
+    "Metal1": 8,
+    "Metal2": 10,
+    "Metal3": 30,
+    "Metal4": 50,
+    "Metal5": 67,
+    "TopMetal1": 126,
+    "TopMetal2": 134,
+}
+for _metal, _number in METAL_NUMBERS.items():
+    LAYERS[_metal] = (_number, 0)
+    LAYERS[_metal + ".pin"] = (_number, 2)
+    LAYERS[_metal + ".text"] = (_number, 25)
+
+METALS = tuple(METAL_NUMBERS)
 
 # Activ (5.5)
 ACT_WIDTH = 150          # Act.a
