@@ -104,6 +104,9 @@ VIA1_SPACE = 220         # V1.b
 VIA1_M1_ENCLOSE = 10     # V1.c
 VIA1_M1_ENDCAP = 50      # V1.c1
 
+# latch-up (7.2)
+LU_B = 20000             # LU.b, N+Activ in PWell to a pSD-PWell tie, at most
+
 # maximum DC currents for 11 years at 105 C (SG13G2 process specification, 2.15)
 IMAX_CONT_MA = 0.3       # JMAXCNT, per contact
 IMAX_VIA1_MA = 0.4       # JMAXVIA1, per via

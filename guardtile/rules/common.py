@@ -1,0 +1,128 @@
+"""Reading a layout for the own checks, and the report lines and exit codes that they share."""
+
+import argparse
+import gzip
+import sys
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from guardtile import tech
+
+PASS = 0
+VIOLATION = 1
+CANNOT_JUDGE = 2
+CRASH = 3
+
+GDS_HEADER = bytes.fromhex("00060002")
+
+
+class CannotJudge(Exception):
+    """An input that a check cannot read or judge, which fails with its own exit code."""
+
+
+@dataclass
+class Report:
+    check: str
+    cell: str
+    text: str
+    violations: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.violations
+
+    @property
+    def verdict(self):
+        return "PASS" if self.passed else "FAIL"
+
+    def lines(self):
+        return [*self.violations, f"{self.check} {self.verdict} {self.cell}: {self.text}"]
+
+
+def read(path, top_name):
+    """Reads a GDS file and returns its layout and the named cell, or raises CannotJudge."""
+    path = Path(path)
+    if not path.is_file():
+        raise CannotJudge(f"no GDS file at {path}")
+    opener = gzip.open if path.suffix == ".gz" else open
+    try:
+        with opener(path, "rb") as stream:
+            head = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise CannotJudge(f"cannot read {path}: {error}") from None
+    if head != GDS_HEADER:
+        raise CannotJudge(f"{path} is not a GDS stream: it does not begin with a GDS header record")
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+        raise CannotJudge(f"cannot read {path} as GDS: {reason}") from None
+    top = layout.cell(top_name)
+    if top is None:
+        raise CannotJudge(f"{path} holds no cell named {top_name}")
+    return layout, top
+
+
+def layer_index(layout, name):
+    return layout.find_layer(*tech.LAYERS[name])
+
+
+def region(layout, top, name):
+    """The shapes of one layer under top, flattened; an absent layer gives an empty region."""
+    index = layer_index(layout, name)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(top.begin_shapes_rec(index))
+
+
+def holds(layout, top, name):
+    index = layer_index(layout, name)
+    return index is not None and not top.begin_shapes_rec(index).at_end()
+
+
+def require(layout, top, names, purpose):
+    """Stops the check when a layer that it must read holds nothing under top."""
+    for name in names:
+        if not holds(layout, top, name):
+            number, datatype = tech.LAYERS[name]
+            raise CannotJudge(f"layer {name} ({number}/{datatype}) holds no shape under {top.name}, "
+                              f"so {purpose} cannot be read")
+
+
+def count(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def point(x, y, dbu):
+    return f"({x * dbu:.3f}, {y * dbu:.3f}) um"
+
+
+def span(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f})..({box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
+
+
+def main(name, judge, add_options, argv):
+    """Runs one check from the command line and returns its exit code."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m guardtile.rules.{name}")
+    parser.add_argument("gds", help="the GDS file")
+    parser.add_argument("top", help="the cell to judge")
+    add_options(parser)
+    options = parser.parse_args(argv)
+    try:
+        report = judge(options)
+    except CannotJudge as error:
+        print(f"{name} CANNOT JUDGE {options.top}: {error}")
+        return CANNOT_JUDGE
+    except Exception as error:
+        traceback.print_exc(file=sys.stderr)
+        reason = str(error).splitlines()[0] if str(error) else ""
+        print(f"{name} CRASH {options.top}: {type(error).__name__}: {reason}")
+        return CRASH
+    for line in report.lines():
+        print(line)
+    return PASS if report.passed else VIOLATION
