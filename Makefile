@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := signoff/cells.toml signoff/lna24.toml
 export TIMEFORMAT := stage %R s wall, %U s user, %S s sys
 
-.PHONY: all deps build signoff test pytest signoff-cells signoff-lna24 pending bench clean
+.PHONY: all deps build rules signoff test pytest signoff-cells signoff-lna24 pending bench clean
 
 all: deps build signoff
 
@@ -15,12 +15,17 @@ deps:
 build:
 	$(PYTHON) -m guardtile.build build
 
+# the own checks on every cell that build wrote
+rules:
+	$(PYTHON) -m guardtile.rules build
+
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the test command of the README, called by .ci/run
 test: deps
 	@echo "== build"; time $(MAKE) --no-print-directory build
+	@echo "== rules"; time $(MAKE) --no-print-directory rules
 	@echo "== pytest"; time $(MAKE) --no-print-directory pytest
 	@echo "== signoff run signoff/cells.toml"; time $(MAKE) --no-print-directory signoff-cells
 	@echo "== signoff run signoff/lna24.toml"; time $(MAKE) --no-print-directory signoff-lna24

@@ -1,10 +1,11 @@
-"""Times cell generation: a 64-finger cascode alone, and the whole cell set written to disk."""
+"""Times a 64-finger cascode, the whole cell set written to disk, and both own checks on the cascode."""
 
 import tempfile
 import time
 
 from guardtile import build
 from guardtile.primitives.cascode import cascode
+from guardtile.rules import latchup, rings
 
 
 def best_of(function, repeats=5):
@@ -16,14 +17,22 @@ def best_of(function, repeats=5):
     return min(times)
 
 
+def judge_both(path, name):
+    for report in (rings.judge(path, name, net="B"), latchup.judge(path, name)):
+        if not report.passed:
+            raise SystemExit(f"{report.check} fails {name}: {report.text}")
+
+
 def main():
     with tempfile.TemporaryDirectory() as folder:
         cascode_s = best_of(lambda: cascode(nf=64, wf=2.0).write_gds(f"{folder}/cascode_64x2.gds"))
         set_s = best_of(lambda: build.build(folder))
+        rules_s = best_of(lambda: judge_both(f"{folder}/cascode_64x2.gds", "cascode_64x2"))
     print(f"cascode_64x2_s = {cascode_s:.4f}")
     print(f"cell_set_s = {set_s:.4f}")
-    failed = [name for name, value, goal in (("cascode_64x2", cascode_s, 1.0), ("cell set", set_s, 10.0))
-              if value >= goal]
+    print(f"rules_cascode_64x2_s = {rules_s:.4f}")
+    goals = (("cascode_64x2", cascode_s, 1.0), ("cell set", set_s, 10.0), ("rules on cascode_64x2", rules_s, 10.0))
+    failed = [name for name, value, goal in goals if value >= goal]
     if failed:
         raise SystemExit(f"over the goal: {', '.join(failed)}")
 
