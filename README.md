@@ -51,7 +51,7 @@ Two commands, from the repository's root on a machine with the tools below:
 
 ```
 make          # builds every layout and netlist, then runs signoff on each configuration
-make test     # builds, runs pytest, runs both signoff configurations whole, prints the open rows
+make test     # builds, runs the own checks and pytest, runs both signoff configurations whole, prints the open rows
 ```
 
 Both first install the Python packages of `requirements.txt` with pip.
@@ -95,6 +95,52 @@ design review table keeps that open as finding S1.
 specification. The limits copy is never edited, and rows leave the pending
 list only when their part is signed off.
 
+## Own checks
+
+Two checks of our own judge what the kit's DRC and LVS do not. Each reads any
+GDS and top cell, prints one line for each violation with its place in um, and
+ends with a line that gives the verdict.
+
+```
+python3 -m guardtile.rules.rings GDS TOP [--device PATTERN ...] [--net VSS]
+python3 -m guardtile.rules.latchup GDS TOP
+```
+
+| check | what fails it |
+|---|---|
+| `rings` | a judged device outside the hole of every closed ptap ring (Activ with pSD, outside NWell, with a contact) whose net carries a label of `--net` |
+| `latchup` | any part of an N+ area outside NWell, channels included, farther than 20 um from a contacted substrate tie (SG13G2 layout rules, 7.2, LU.b) |
+
+`rings` judges the instances of the subcells whose names match a `--device`
+glob (for the LNA, its cascode and mirror cells), or, with no pattern, every
+nMOS channel of the flattened top cell. A pattern that matches no subcell is an
+error. The ring's net is traced with KLayout's LayoutToNetlist from the ptap
+through contacts and every metal and via, and it carries the labels found on
+each metal's drawing, pin and text layers.
+
+The kit's deck has LU.b too, but it passes an N+ area when any part of it lies
+within 20 um of a tie, so a long strip with only its near end in reach passes
+there. `latchup` asks it of every part. It grows the ties by a Minkowski sum
+with a 64-sided polygon just inside the limit, so every part past the limit is
+left over, and finds the farthest point of each leftover piece by a branch and
+bound search on exact distances to the tie edges. Distances are resolved to
+1 nm, and a part more than 0.5 nm past the limit fails. The last line gives
+the worst piece.
+
+| exit code | meaning |
+|---|---|
+| 0 | pass, also for a cell with nothing to judge, which the verdict line says |
+| 1 | at least one violation |
+| 2 | cannot judge: a missing or garbled GDS, a missing top cell, no label of the tie net, or no shape at all on a layer that the tie needs (pSD, Cont, and Metal1 for `rings`) where there is something to judge |
+| 3 | the check crashed |
+
+`make rules`, which `make test` runs after the build, judges every cell of
+`guardtile/cellset.py` in `build/gds` with both checks, `rings` with `--net B`
+because every primitive labels its own ring B. It prints one line for each
+cell and check and fails when any check fails or a GDS is missing. Both checks
+take about 0.01 s on each cell of the set, and `make bench` times them on a
+64-finger cascode (`rules_cascode_64x2_s`, 0.05 s on one core).
+
 ## Layout of the repository
 
 | path | contents |
@@ -105,10 +151,12 @@ list only when their part is signed off.
 | `guardtile/tiler.py` | fingers on a shared strip, rows and columns |
 | `guardtile/primitives/` | one module for each primitive |
 | `guardtile/cellset.py` | the cells that `make` builds |
+| `guardtile/rules/` | the own checks `rings` and `latchup`, and the driver that `make rules` runs |
 | `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |
-| `tests/` | pytest suites |
+| `tests/` | pytest suites, with the layouts that they draw in `tests/cases/` |
 | `doc/` | the design review table and the CI stage times |
 
 `make bench` times the generators on one core: a 64-finger cascode and the
-whole cell set, drawn and written to GDS and SPICE.
+whole cell set, drawn and written to GDS and SPICE, and both own checks on
+the cascode.
