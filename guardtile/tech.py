@@ -118,6 +118,32 @@ def metal2_capacity_ma(width_nm):
     return JMAX_M2_MA_UM * width_nm / 1000
 
 
+# MIM capacitor between Metal5 and TopMetal1 (SG13G2 layout rules, 6.11)
+MIM_WIDTH = 1140              # MIM.a
+MIM_SPACE = 600               # MIM.b
+MIM_M5_ENCLOSE = 600          # MIM.c
+MIM_VIA_ENCLOSE = 360         # MIM.d, of TopVia1 or Vmim
+MIM_AREA_MIN = 1_300_000      # MIM.f, in nm2
+MIM_AREA_MAX = 5_625_000_000  # MIM.g, in nm2
+
+# TopVia1, also Vmim over MIM (5.21), and TopMetal1 (5.22)
+TV1_SIZE = 420                # TV1.a
+TV1_SPACE = 420               # TV1.b
+TV1_TM1_ENCLOSE = 420         # TV1.d
+TM1_WIDTH = 1640              # TM1.a
+
+# unsalicided p+ poly resistor (6.3, with EXTBlock 5.12 and SalBlock 5.13)
+RPPD_WIDTH = 500              # Rppd.a
+RPPD_PSD_ENCLOSE = 180        # Rppd.b
+RPPD_SAL_TO_CONT = 200        # Rppd.c, both least and greatest
+RPPD_EXT_ENCLOSE = 180        # Rppd.d
+RPPD_LENGTH = 500             # Rppd.e
+SAL_EXTENSION = 200           # Sal.c
+
+# passive models in the kit's ngspice library
+CMIM_MODEL = "cap_cmim"
+RPPD_MODEL = "rppd"
+
 # thin-oxide nMOS model (sg13_lv_nmos in the kit's ngspice library)
 NMOS_MODEL = "sg13_lv_nmos"
 NMOS_W_MIN = 150         # the model's wmin
