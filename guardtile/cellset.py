@@ -1,7 +1,9 @@
 """The cells that `make` builds and `signoff/cells.toml` signs off."""
 
 from guardtile.primitives.cascode import cascode
+from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rfnmos import rfnmos
+from guardtile.primitives.rppd_string import rppd_string
 
 CELLS = [
     (rfnmos, dict(nf=1, wf=1.0)),
@@ -12,4 +14,13 @@ CELLS = [
     (cascode, dict(nf=1, wf=2.0)),
     (cascode, dict(nf=2, wf=2.0)),
     (cascode, dict(nf=16, wf=2.0)),
+    (cmim_array, dict(rows=1, cols=1, w=5.0, l=5.0)),
+    (cmim_array, dict(rows=2, cols=2, w=5.0, l=5.0)),
+    (cmim_array, dict(rows=4, cols=4, w=5.0, l=5.0)),
+    (cmim_array, dict(rows=1, cols=1, w=10.0, l=10.0)),
+    (cmim_array, dict(rows=2, cols=2, w=10.0, l=10.0)),
+    (cmim_array, dict(rows=4, cols=4, w=10.0, l=10.0)),
+    (rppd_string, dict(segments=1, w=0.5, l=10.0)),
+    (rppd_string, dict(segments=2, w=1.0, l=5.0)),
+    (rppd_string, dict(segments=6, w=0.5, l=10.0)),
 ]
