@@ -9,7 +9,7 @@ Vminus minus 0 dc 0
 .control
 * At 10 MHz the series resistance moves Im(Y) by (omega R C)^2, far below 1e-6.
 ac lin 1 10e6 10e6
-let c_pf = im(i(Vminus)) / (2 * pi * frequency) * 1e12
+let c_pf = im(i(Vminus)) / (2 * pi * real(frequency)) * 1e12
 print c_pf
 .endc
 

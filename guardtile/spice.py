@@ -29,6 +29,14 @@ def corner_lines(corner="tt", temp=27.0):
     return [f".lib {MODELS / 'cornerMOSlv.lib'} mos_{corner}", f".temp {temp}"]
 
 
+def passive_lines(res="typ", cap="typ"):
+    """Model lines for the kit's resistors and capacitors, each at its own corner."""
+    for part, corner in (("res", res), ("cap", cap)):
+        if corner not in ("typ", "bcs", "wcs"):
+            raise SpiceError(f"unknown {part} corner {corner!r}")
+    return [f".lib {MODELS / 'cornerRES.lib'} res_{res}", f".lib {MODELS / 'cornerCAP.lib'} cap_{cap}"]
+
+
 def prepare(folder):
     """Makes a run folder with the kit's .spiceinit, which loads the OSDI models."""
     folder = Path(folder)

@@ -3,13 +3,20 @@ import pytest
 
 from guardtile import cellset, tech
 from guardtile.primitives.cascode import cascode
+from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rfnmos import rfnmos
+from guardtile.primitives.rppd_string import rppd_string
 
 CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
     rfnmos(nf=2, wf=0.33, l=0.2),
     rfnmos(nf=4, wf=1.0, l=0.5, dummies=True),
     cascode(nf=3, wf=0.5, l=0.15),
+    cmim_array(rows=1, cols=1, w=1.14, l=1.145),
+    cmim_array(rows=3, cols=2, w=2.5, l=7.0),
+    rppd_string(segments=3, w=0.5, l=0.5),
+    rppd_string(segments=5, w=2.0, l=3.0),
 ]
+FINGER_CELLS = [cell for cell in CELLS if "nf" in cell.params]
 
 
 def read_back(cell, tmp_path):
@@ -63,7 +70,7 @@ def test_every_port_labelled_on_metal(cell, tmp_path):
     assert sorted(labels) == sorted(cell.subckt.ports)
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", FINGER_CELLS, ids=lambda c: c.name)
 def test_both_gate_ends_contacted(cell, tmp_path):
     layout, top = read_back(cell, tmp_path)
     poly = region(layout, top, "GatPoly")
@@ -122,7 +129,7 @@ def test_current_rating(cell, rating_ma):
     assert f"at most {rating_ma:.3g} mA" in cell.subckt.text()
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", FINGER_CELLS, ids=lambda c: c.name)
 def test_buses_carry_the_rating(cell):
     for port in ("D", "S"):
         x0, y0, x1, y1 = cell.ports[port].box
