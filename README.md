@@ -7,12 +7,14 @@ parameters, so the layout, the netlist and the model agree by construction.
 The LNA is meant to show this by meeting its specification on the extracted
 netlist over corners and mismatch, clean in DRC and LVS.
 
-The first two primitives are drawn now.
+Four primitives are drawn now.
 
 | primitive | parameters | ports | devices in the subcircuit |
 |---|---|---|---|
 | `rfnmos` | nf, wf, l, dummies | D G S B | nf instances of `sg13_lv_nmos` with w = wf, ng = 1, rfmode = 1 |
 | `cascode` | nf, wf, wf2, l | D G1 G2 S B | nf series pairs of `sg13_lv_nmos`, each pair with its own middle node |
+| `cmim_array` | rows, cols, w, l | PLUS MINUS | rows x cols instances of `cap_cmim` with the unit's w and l, top plate first |
+| `rppd_string` | segments, w, l | A B | one `rppd` for each segment with w, l and b = 0, in series through the strap nodes |
 
 Both are drawn on one diffusion strip with vertical fingers, and every gate
 is contacted at both ends on poly heads. Sources fall on Via1 and Metal2
@@ -27,6 +29,19 @@ rules allow. A closed ptap ring carries the bulk. A wider cascode finger
 (`wf2`) needs a stepped diffusion, which is not drawn yet, so any `wf2`
 other than `wf` is refused. No subcircuit carries
 `m=`: every finger is its own instance, as `signoff` extracts it.
+
+The MIM array places its units on a grid at the least MIM spacing. One
+Metal5 sheet is the common bottom plate (MINUS), and one TopMetal1 sheet,
+joined to every unit by its own Vmim array, is the common top plate (PLUS),
+so the sheets themselves strap the array. MINUS is labelled on a Metal5 strip
+below the array and clear of every MIM, because Magic reads a Metal5 label
+over a MIM plate as the top plate's. The rppd string puts its segments side
+by side, each a straight PolyRes body between two contacted GatPoly heads,
+and joins them in series by Metal1 straps at alternate ends. SalBlock covers
+the bodies, and pSD and EXTBlock cover the whole string, so Magic and the
+kit's LVS deck both read every segment as one rppd with the drawn w and l and
+no bend. The string's substrate is node 0 of its subcircuit, which is where
+the extraction ties a substrate that has no tap.
 
 Each finger device also rates its own wiring. From the contacts, vias and
 Metal2 stripes it has drawn, and the current limits of the SG13G2 process
@@ -75,14 +90,20 @@ or met.
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
 
 The rows of `signoff/cells.toml` are measured by our benches on the
-extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. The worst
-points below come from `signoff run signoff/cells.toml` in the CI run of
-commit 74a6c39, whose stage times are in `doc/ci_times.md`.
+extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. Passives
+follow the transistors as in the LNA's specification, so SS takes the kit's
+wcs resistors and capacitors and FF its bcs ones. Without that `signoff`
+loads typical passives at every corner. The worst points of `rfnmos_ft` and
+`cascode_mag` come from `signoff run signoff/cells.toml` in the CI run of
+commit 74a6c39, whose stage times are in `doc/ci_times.md`, and those of
+`cmim_c` and `rppd_r` from the same command on commit fa89969.
 
 | row | bench | worst point | limit |
 |---|---|---|---|
 | `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 44.4 GHz at SS, 125 C | at least 30 GHz |
 | `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.1 dB at SS, 125 C | at least 10 dB |
+| `cmim_c` | capacitance from Im(Y) at 10 MHz, 4 x 4 units of 10 x 10 um | 2.678 pF at SS, 125 C (2.196 pF at FF, -40 C) | 2.135 to 2.717 pF |
+| `rppd_r` | DC resistance, six segments of 0.5 x 10 um | 28.12 kohm at FF, -40 C (35.05 kohm at SS, 125 C) | 20 to 100 kohm |
 
 Each figure is compared at TT and 27 C with a second simulation in
 `tests/test_crosscheck.py`: fT with h21 and gm / Cgg from Y-parameters of two
@@ -90,6 +111,15 @@ AC runs, the gain with scikit-rf's maximum available or stable gain from the
 same Y-parameters. The extracted cascode has k from 0.69 (FF, -40 C) to 1.04
 (SS, 125 C), so at most points its figure is the maximum stable gain. The
 design review table keeps that open as finding S1.
+
+The passive rows are compared at TT, 27 C and typical passives with hand
+values in `tests/test_passive_benches.py`. The array's hand value is 16 units
+of 1.5 fF/um2 and 40 aF/um from the kit's `cap_cmim` card (2.426 pF), plus at
+most 14 fF for the TopMetal1 sheet over Metal5 outside the plates, from the
+kit's interconnect stack. The extracted array gives 2.437 pF. The string's
+hand value is 260 ohm/sq over the card's widened width, 35 ohm um at each end
+of a segment, one 15 ohm contact at each head and the straps (31.49 kohm),
+and the extracted string gives 31.38 kohm.
 
 `signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
 specification. The limits copy is never edited, and rows leave the pending
