@@ -18,6 +18,8 @@ def build(out, entries=None):
     for cell in drawn:
         cell.write_gds(out / "gds" / f"{cell.name}.gds")
         cell.write_spice(out / "netlist" / f"{cell.name}.spice")
+        if cell.model is not None:
+            cell.write_model(out / "model" / f"{cell.name}.spice")
     return names
 
 

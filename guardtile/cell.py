@@ -34,6 +34,7 @@ class Cell:
     subckt: netlist.Subckt
     ports: dict = field(default_factory=dict)
     params: dict = field(default_factory=dict)
+    model: netlist.Subckt | None = None
 
     @classmethod
     def new(cls, name, ports, **params):
@@ -101,3 +102,7 @@ class Cell:
     def write_spice(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         netlist.write(path, [self.subckt], f"{self.name}, written by guardtile from {self.params}")
+
+    def write_model(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        netlist.write(path, [self.model], f"{self.name} model view, written by guardtile from {self.params}")

@@ -32,6 +32,16 @@ class Subckt:
             raise ValueError(f"{self.name}: instance {name} written twice")
         self.instances.append(Instance(name, tuple(nodes), model, dict(params)))
 
+    def element(self, name, nodes, value):
+        """An ideal R, L or C, for a model view only: a signed-off subcircuit never holds one."""
+        if name[:1].upper() not in ("R", "L", "C") or len(nodes) != 2:
+            raise ValueError(f"{self.name}: {name} is not a two-terminal R, L or C")
+        if not value > 0:
+            raise ValueError(f"{self.name}: {name} = {value} must be positive")
+        if any(instance.name == name for instance in self.instances):
+            raise ValueError(f"{self.name}: element {name} written twice")
+        self.instances.append(Instance(name, tuple(nodes), f"{value:.6g}"))
+
     def nets(self):
         names = set(self.ports)
         for instance in self.instances:

@@ -76,3 +76,30 @@ def test_lengths_are_written_in_um():
     assert netlist.format_value(netlist.um(130)) == "0.13u"
     assert netlist.format_value(netlist.um(2000)) == "2u"
     assert netlist.format_value(netlist.um(1005)) == "1.005u"
+
+
+def test_model_elements_are_written_as_values():
+    model = netlist.Subckt("line", ("A", "B", "GND"))
+    model.element("R1", ("A", "m1"), 0.055)
+    model.element("L1", ("m1", "B"), 1.8e-11)
+    model.element("C1", ("A", "GND"), 3.1e-15)
+    assert model.text().splitlines()[1:4] == ["R1 A m1 0.055", "L1 m1 B 1.8e-11", "C1 A GND 3.1e-15"]
+
+
+@pytest.mark.parametrize("name, nodes, value, message", [
+    ("X1", ("A", "B"), 1.0, "not a two-terminal R, L or C"),
+    ("R1", ("A", "B", "C"), 1.0, "not a two-terminal R, L or C"),
+    ("C1", ("A", "GND"), 0.0, "must be positive"),
+    ("L1", ("A", "B"), -1e-12, "must be positive"),
+    ("R1", ("A", "B"), float("nan"), "must be positive"),
+])
+def test_bad_model_element_fails(name, nodes, value, message):
+    with pytest.raises(ValueError, match=message):
+        netlist.Subckt("line", ("A", "B", "GND")).element(name, nodes, value)
+
+
+def test_model_element_written_twice_fails():
+    model = netlist.Subckt("line", ("A", "B", "GND"))
+    model.element("R1", ("A", "B"), 1.0)
+    with pytest.raises(ValueError, match="written twice"):
+        model.element("R1", ("B", "A"), 1.0)
