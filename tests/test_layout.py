@@ -4,12 +4,18 @@ import pytest
 from guardtile import cellset, tech
 from guardtile.primitives.cascode import cascode
 from guardtile.primitives.rfnmos import rfnmos
+from guardtile.primitives.shield_line import shield_line
 
 CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
     rfnmos(nf=2, wf=0.33, l=0.2),
     rfnmos(nf=4, wf=1.0, l=0.5, dummies=True),
     cascode(nf=3, wf=0.5, l=0.15),
+    shield_line(length=2.0, width=2.0),
+    shield_line(length=40.0, width=2.0, layer="Metal5"),
+    shield_line(length=44.0, width=12.0, shield="TopMetal1"),
+    shield_line(length=30.005, width=0.2, layer="Metal2"),
 ]
+FINGER_CELLS = [cell for cell in CELLS if "nf" in cell.params]
 
 
 def read_back(cell, tmp_path):
@@ -63,7 +69,7 @@ def test_every_port_labelled_on_metal(cell, tmp_path):
     assert sorted(labels) == sorted(cell.subckt.ports)
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", FINGER_CELLS, ids=lambda c: c.name)
 def test_both_gate_ends_contacted(cell, tmp_path):
     layout, top = read_back(cell, tmp_path)
     poly = region(layout, top, "GatPoly")
@@ -122,7 +128,7 @@ def test_current_rating(cell, rating_ma):
     assert f"at most {rating_ma:.3g} mA" in cell.subckt.text()
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", FINGER_CELLS, ids=lambda c: c.name)
 def test_buses_carry_the_rating(cell):
     for port in ("D", "S"):
         x0, y0, x1, y1 = cell.ports[port].box
