@@ -8,6 +8,7 @@ from guardtile import build, spice, stack, tech
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.shield_line import line_model, shield_line, slit_rows
 
+REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "itf"
 SIZES = [(50.0, 10.0, "TopMetal2"), (200.0, 5.0, "TopMetal2"), (100.0, 4.0, "TopMetal1"), (40.0, 2.0, "Metal5")]
 
@@ -207,3 +208,10 @@ meas ac x_ohm find vi(a) at=24e9
     inductance = figures["x_ohm"] / (2 * math.pi * 24e9)
     assert spice.agree(inductance, model.inductance_h, 0.03), (inductance, model.inductance_h)
 
+
+def test_bench_on_the_model_view(tmp_path):
+    cell = shield_line()
+    cell.write_model(tmp_path / "model.spice")
+    title, body = (REPO / "benches" / "shield_line.sp").read_text().split("\n", 1)
+    figures = spice.run(f"{title}\n.include {tmp_path / 'model.spice'}\n{body}", tmp_path / "run", ["c_ff"])
+    assert spice.agree(figures["c_ff"], cell.params["c_ff"], 0.01), (figures["c_ff"], cell.params["c_ff"])
