@@ -7,15 +7,16 @@ parameters, so the layout, the netlist and the model agree by construction.
 The LNA is meant to show this by meeting its specification on the extracted
 netlist over corners and mismatch, clean in DRC and LVS.
 
-The first two primitives are drawn now.
+Three primitives are drawn now.
 
 | primitive | parameters | ports | devices in the subcircuit |
 |---|---|---|---|
 | `rfnmos` | nf, wf, l, dummies | D G S B | nf instances of `sg13_lv_nmos` with w = wf, ng = 1, rfmode = 1 |
 | `cascode` | nf, wf, wf2, l | D G1 G2 S B | nf series pairs of `sg13_lv_nmos`, each pair with its own middle node |
+| `shield_line` | length, width, layer, shield | A B GND | none; its model view is a lumped RLC ladder |
 
-Both are drawn on one diffusion strip with vertical fingers, and every gate
-is contacted at both ends on poly heads. Sources fall on Via1 and Metal2
+The two finger devices are drawn on one diffusion strip with vertical
+fingers, and every gate is contacted at both ends on poly heads. Sources fall on Via1 and Metal2
 stripes to a source bus below the strip. Drains rise to a drain bus that
 runs between the rows of gate heads above the strip, so no drain stripe
 crosses the bar of a gate whose heads lie beyond the bus. The cascode puts
@@ -45,6 +46,47 @@ cell.write_spice("rfnmos_16x2.spice")
 print(cell.ports["G"].box)            # ports are data: name, metal, box in nm
 ```
 
+### Shield line
+
+`shield_line` is a straight lead on `layer` (TopMetal2 by default) over a
+plate on a lower metal (Metal1 by default) that is tied to GND. A and B are
+labelled at the two ends of the line and GND on the plate. The plate reaches
+three line heights past each edge of the line, so nearly all of the fringe
+field ends on it. TopMetal2 lies 9.73 um above Metal1, so a 10 um line gets a
+plate 68.4 um wide. A plate wider and longer than 30 um carries rows of slits
+in its margins (SG13G2 layout rules, 7.3), while the strip under the line
+stays whole.
+
+Extraction gives a wire R and C only, so the inductance of the line is
+carried by its model view. This is a lumped ladder of pi sections, each at
+most a twentieth of a wavelength at 60 GHz (123 um on TopMetal2), written to
+`build/model/CELL.spice` beside the LVS view. The capacitance per length is
+the parallel-plate term plus the fringe term of van der Meijs and Fokkema's
+line-over-plane expression. The inductance per length follows from the TEM
+relation L' C'0 = mu0 eps0, where C'0 is the same capacitance in vacuum.
+`guardtile/stack.py` reads the height, the permittivity and the sheet
+resistance from the kit's interconnect file at run time. The resistance is
+the DC value, with no skin effect and no temperature coefficient.
+
+| lead | R | L | C | sections |
+|---|---|---|---|---|
+| 50 x 10 um, TopMetal2 over Metal1 | 0.055 ohm | 18.2 pH | 6.27 fF | 1 |
+| 200 x 5 um, TopMetal2 over Metal1 | 0.44 ohm | 90.7 pH | 20.1 fF | 2 |
+| 100 x 4 um, TopMetal1 over Metal1 | 0.45 ohm | 38.5 pH | 11.8 fF | 1 |
+
+For every lead above the inductance per length lies within 1% of Hammerstad
+and Jensen's microstrip expressions, for example 0.364 against 0.362 pH/um
+for the 50 x 10 um lead. The design review's estimate of about 25 pH for that
+lead is the partial inductance of the bare bar, 26 pH by Grover's formula.
+Over the shield the return current in the plate takes about 9 pH off, which
+leaves 17 pH by Grover's filaments and 18.2 pH by the line formula.
+
+The shield line is not signed off yet. `signoff` refuses a schematic with no
+device ("the schematic holds no device") and will not extract a cell whose
+two ports are one net ("the ports A and B are shorted"), and SPICE cannot
+join A and B without a device. The three sizes in `guardtile/cellset.py` are
+built and pass DRC, but `signoff/cells.toml` does not list them.
+
 ## Set-up
 
 Two commands, from the repository's root on a machine with the tools below:
@@ -71,7 +113,7 @@ or met.
 
 | configuration | contents | verdict now |
 |---|---|---|
-| `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows | PASS |
+| `signoff/cells.toml` | the primitives of `guardtile/cellset.py` but the shield lines, with their own rows | PASS |
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
 
 The rows of `signoff/cells.toml` are measured by our benches on the
@@ -101,6 +143,7 @@ list only when their part is signed off.
 |---|---|
 | `guardtile/tech.py` | SG13G2 layers, grid and rule values, each with its section of the SG13G2 layout rules |
 | `guardtile/cell.py` | the `Cell` that every primitive returns |
+| `guardtile/stack.py` | the metal and dielectric stack, read from the kit's interconnect file |
 | `guardtile/netlist.py` | subcircuits and instances written as SPICE |
 | `guardtile/tiler.py` | fingers on a shared strip, rows and columns |
 | `guardtile/primitives/` | one module for each primitive |
