@@ -56,27 +56,6 @@ for _metal, _number in METAL_NUMBERS.items():
 
 METALS = tuple(METAL_NUMBERS)
 
-# least metal width and area for the shield line (5.16 M1.a M1.d, 5.17 Mn.a Mn.d, 5.22 TM1.a, 5.25 TM2.a)
-TM1_WIDTH = 1640
-TM2_WIDTH = 2000
-METAL_WIDTH_MIN = {"Metal1": 160, "Metal2": 200, "Metal3": 200, "Metal4": 200, "Metal5": 200,
-                   "TopMetal1": TM1_WIDTH, "TopMetal2": TM2_WIDTH}
-METAL_AREA_MIN = {"Metal1": 90000, "Metal2": 144000, "Metal3": 144000, "Metal4": 144000, "Metal5": 144000}
-
-# The shield reaches this many line heights past each edge of the line, so
-# nearly all of the fringe field ends on it (a design choice, not a rule).
-SHIELD_MARGIN_HEIGHTS = 3
-SHIELD_PIN = 1000
-
-# metal slits (7.3): drawn on datatype 24 inside the metal, which the masks leave open
-for _metal, _number in METAL_NUMBERS.items():
-    LAYERS[_metal + ".slit"] = (_number, 24)
-SLIT_WIDTH = 2800        # Slt.a
-SLIT_ENCLOSE = 1000      # Slt.f
-SLIT_LONGEST = 20000     # Slt.b
-SLIT_FREE_WIDTH = 30000  # Slt.c, the widest metal without a slit
-SLIT_BRIDGE = 2000       # metal between slits in a row, narrow enough that Slt.c sees no plate across it
-
 # Activ (5.5)
 ACT_WIDTH = 150          # Act.a
 ACT_SPACE = 210          # Act.b
@@ -124,6 +103,27 @@ VIA1_SIZE = 190          # V1.a
 VIA1_SPACE = 220         # V1.b
 VIA1_M1_ENCLOSE = 10     # V1.c
 VIA1_M1_ENDCAP = 50      # V1.c1
+
+# least metal width and area for the shield line (5.16 M1.a M1.d, 5.17 Mn.a Mn.d, 5.22 TM1.a, 5.25 TM2.a)
+TM1_WIDTH = 1640
+TM2_WIDTH = 2000
+METAL_WIDTH_MIN = {"Metal1": M1_WIDTH, "Metal2": MN_WIDTH, "Metal3": MN_WIDTH, "Metal4": MN_WIDTH,
+                   "Metal5": MN_WIDTH, "TopMetal1": TM1_WIDTH, "TopMetal2": TM2_WIDTH}
+METAL_AREA_MIN = {"Metal1": M1_AREA, "Metal2": MN_AREA, "Metal3": MN_AREA, "Metal4": MN_AREA, "Metal5": MN_AREA}
+
+# The shield reaches this many line heights past each edge of the line, so
+# nearly all of the fringe field ends on it (a design choice, not a rule).
+SHIELD_MARGIN_HEIGHTS = 3
+SHIELD_PIN = 1000
+
+# metal slits (7.3): drawn on datatype 24 inside the metal, which the masks leave open
+for _metal, _number in METAL_NUMBERS.items():
+    LAYERS[_metal + ".slit"] = (_number, 24)
+SLIT_WIDTH = 2800        # Slt.a
+SLIT_ENCLOSE = 1000      # Slt.f
+SLIT_LONGEST = 20000     # Slt.b
+SLIT_FREE_WIDTH = 30000  # Slt.c, the widest metal without a slit
+SLIT_BRIDGE = 2000       # metal between slits in a row, narrow enough that Slt.c sees no plate across it
 
 # maximum DC currents for 11 years at 105 C (SG13G2 process specification, 2.15)
 IMAX_CONT_MA = 0.3       # JMAXCNT, per contact
