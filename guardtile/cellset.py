@@ -4,6 +4,7 @@ from guardtile.primitives.cascode import cascode
 from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.rppd_string import rppd_string
+from guardtile.primitives.shield_line import shield_line
 
 CELLS = [
     (rfnmos, dict(nf=1, wf=1.0)),
@@ -23,4 +24,7 @@ CELLS = [
     (rppd_string, dict(segments=1, w=0.5, l=10.0)),
     (rppd_string, dict(segments=2, w=1.0, l=5.0)),
     (rppd_string, dict(segments=6, w=0.5, l=10.0)),
+    (shield_line, dict(length=50.0, width=10.0)),
+    (shield_line, dict(length=200.0, width=5.0)),
+    (shield_line, dict(length=100.0, width=4.0, layer="TopMetal1")),
 ]

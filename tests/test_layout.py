@@ -6,6 +6,7 @@ from guardtile.primitives.cascode import cascode
 from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.rppd_string import rppd_string
+from guardtile.primitives.shield_line import shield_line
 
 CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
     rfnmos(nf=2, wf=0.33, l=0.2),
@@ -15,6 +16,10 @@ CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
     cmim_array(rows=3, cols=2, w=2.5, l=7.0),
     rppd_string(segments=3, w=0.5, l=0.5),
     rppd_string(segments=5, w=2.0, l=3.0),
+    shield_line(length=2.0, width=2.0),
+    shield_line(length=40.0, width=2.0, layer="Metal5"),
+    shield_line(length=44.0, width=12.0, shield="TopMetal1"),
+    shield_line(length=30.005, width=0.2, layer="Metal2"),
 ]
 FINGER_CELLS = [cell for cell in CELLS if "nf" in cell.params]
 
