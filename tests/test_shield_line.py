@@ -4,9 +4,12 @@ from pathlib import Path
 import pytest
 from scipy import constants
 
-from guardtile import build, spice, stack, tech
+import klayout.db as kdb
+
+from guardtile import build, cellset, spice, stack, tech
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.shield_line import line_model, shield_line, slit_rows
+from guardtile.rules.common import label_nets, read
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "itf"
@@ -74,6 +77,48 @@ def test_lvs_view_is_a_bare_wire():
     text = shield_line().subckt.text()
     assert text.splitlines()[1:] == [".subckt shield_line_50x10 A B GND", ".ends shield_line_50x10"]
     assert "joins A and B" in text.splitlines()[0]
+
+
+# signoff cannot extract a cell whose two ports are one net, so this tracing of
+# the drawn metal stands in for its LVS of the line (the tool row in signoff/pending)
+SET_LINES = [primitive(**arguments) for primitive, arguments in cellset.CELLS if primitive is shield_line]
+
+
+def drawn_nets(cell, tmp_path, damage=None):
+    if damage:
+        damage(cell)
+    path = tmp_path / f"{cell.name}.gds"
+    cell.write_gds(path)
+    return label_nets(*read(path, cell.name))
+
+
+@pytest.mark.parametrize("cell", SET_LINES, ids=lambda c: c.name)
+def test_drawn_line_joins_a_and_b_apart_from_gnd(cell, tmp_path):
+    nets = drawn_nets(cell, tmp_path)
+    assert nets["A"] == nets["B"] == {"A", "B"}
+    assert nets["GND"] == {"GND"}
+
+
+def test_drawn_net_tracing_sees_a_cut_line(tmp_path):
+    def cut(cell):
+        line = cell.top.shapes(cell.layer("TopMetal2"))
+        line.clear()
+        cell.box("TopMetal2", 0, 29190, 24000, 39190)
+        cell.box("TopMetal2", 26000, 29190, 50000, 39190)
+
+    nets = drawn_nets(shield_line(), tmp_path, cut)
+    assert nets["A"] == {"A"} and nets["B"] == {"B"}
+
+
+def test_drawn_net_tracing_sees_a_line_shorted_to_the_shield(tmp_path):
+    def short(cell):
+        for name in ("TopVia2", "TopMetal1", "TopVia1", "Metal5", "Via4", "Metal4", "Via3", "Metal3", "Via2",
+                     "Metal2", "Via1"):
+            size = 900 if name.startswith("Top") else 300
+            cell.box(name, 1000, 30000, 1000 + size, 30000 + size)
+
+    nets = drawn_nets(shield_line(), tmp_path, short)
+    assert nets["A"] == nets["GND"] == {"A", "B", "GND"}
 
 
 def test_names():

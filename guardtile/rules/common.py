@@ -18,6 +18,10 @@ CRASH = 3
 
 GDS_HEADER = bytes.fromhex("00060002")
 
+CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+              "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+LABEL_KINDS = ("", ".pin", ".text")
+
 
 class CannotJudge(Exception):
     """An input that a check cannot read or judge, which fails with its own exit code."""
@@ -92,6 +96,48 @@ def require(layout, top, names, purpose):
             number, datatype = tech.LAYERS[name]
             raise CannotJudge(f"layer {name} ({number}/{datatype}) holds no shape under {top.name}, "
                               f"so {purpose} cannot be read")
+
+
+def trace(layout, top, ptap=False):
+    """Extracts the nets of top from Cont up to TopMetal2, named by the labels on every metal.
+
+    With ptap, the ptap (Activ with pSD, outside NWell) joins below Cont and is
+    returned as the second value, for probing.
+    """
+    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(name):
+        return extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)
+
+    conductors = [drawn(name) for name in CONDUCTORS]
+    bottom = None
+    if ptap:
+        bottom = (drawn("Activ") & drawn("pSD")) - drawn("NWell")
+        extraction.register(bottom, "ptap")
+        conductors.insert(0, bottom)
+    for lower, upper in zip(conductors, conductors[1:]):
+        extraction.connect(lower)
+        extraction.connect(lower, upper)
+    extraction.connect(conductors[-1])
+    for metal in tech.METALS:
+        conductor = conductors[len(conductors) - len(CONDUCTORS) + CONDUCTORS.index(metal)]
+        for kind in LABEL_KINDS:
+            labels = extraction.make_text_layer(layout.layer(*tech.LAYERS[metal + kind]), metal + kind + " labels")
+            extraction.connect(conductor, labels)
+    extraction.extract_netlist()
+    return extraction, bottom
+
+
+def label_nets(layout, top):
+    """The nets of top's labelled metal, as a map from each label to the names of its net."""
+    extraction, _ = trace(layout, top)
+    found = {}
+    for circuit in extraction.netlist().each_circuit():
+        for net in circuit.each_net():
+            names = frozenset(net.name.split(",")) if net.name else frozenset()
+            for name in names:
+                found[name] = names
+    return found
 
 
 def count(number, noun):

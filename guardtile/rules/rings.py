@@ -17,11 +17,9 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from guardtile import tech
-from guardtile.rules.common import CannotJudge, Report, count, layer_index, main as run, read, region, require, span
+from guardtile.rules.common import (LABEL_KINDS, CannotJudge, Report, count, layer_index, main as run, read,
+                                    region, require, span, trace)
 
-CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
-              "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
-LABEL_KINDS = ("", ".pin", ".text")
 
 
 @dataclass
@@ -106,24 +104,7 @@ def inner_point(polygon):
 
 def closed_rings(layout, top):
     """Every closed ptap piece under a flattened top, with its contacts and the labels of its net."""
-    extraction = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-
-    def drawn(name):
-        return extraction.make_layer(layout.layer(*tech.LAYERS[name]), name)
-
-    ptap = (drawn("Activ") & drawn("pSD")) - drawn("NWell")
-    extraction.register(ptap, "ptap")
-    conductors = [ptap] + [drawn(name) for name in CONDUCTORS]
-    for lower, upper in zip(conductors, conductors[1:]):
-        extraction.connect(lower)
-        extraction.connect(lower, upper)
-    extraction.connect(conductors[-1])
-    for metal in tech.METALS:
-        conductor = conductors[1 + CONDUCTORS.index(metal)]
-        for kind in LABEL_KINDS:
-            labels = extraction.make_text_layer(layout.layer(*tech.LAYERS[metal + kind]), metal + kind + " labels")
-            extraction.connect(conductor, labels)
-    extraction.extract_netlist()
+    extraction, ptap = trace(layout, top, ptap=True)
 
     contacts = region(layout, top, "Cont")
     pieces = ((region(layout, top, "Activ") & region(layout, top, "pSD")) - region(layout, top, "NWell")).merged()
