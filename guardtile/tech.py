@@ -56,6 +56,24 @@ for _metal, _number in METAL_NUMBERS.items():
 
 METALS = tuple(METAL_NUMBERS)
 
+# NWell (5.1), for ntap rings and pMOS devices
+NW_WIDTH = 620           # NW.a
+NW_SPACE = 620           # NW.b, space or notch
+NW_ENCLOSE_PACTIV = 310  # NW.c
+NW_ENCLOSE_NTAP = 240    # NW.e
+
+# pSD and Activ holes in rings (5.5, 5.10)
+ACT_ENCLOSED_AREA = 150000   # Act.e, in nm2
+PSD_SPACE = 310              # pSD.b, space or notch
+PSD_ENCLOSE_PACTIV_NW = 180  # pSD.c, P+Activ in NWell
+PSD_TO_NACTIV_NW = 30        # pSD.d1, N+Activ in NWell
+PSD_ENCLOSE_PGATE = 300      # pSD.i
+PSD_ENCLOSED_AREA = 250000   # pSD.l, in nm2
+
+# Cont arrays (5.14)
+CONT_ARRAY_SPACE = 200   # Cnt.b1, arrays of more than 4 rows and 4 columns
+CONT_ARRAY_COUNT = 4
+
 # Activ (5.5)
 ACT_WIDTH = 150          # Act.a
 ACT_SPACE = 210          # Act.b
@@ -112,6 +130,17 @@ JMAX_M2_MA_UM = 2.0      # JMAXM2, for a Metal2 line wider than 0.3 um
 M2_NARROW = 300
 
 
+IMAX_M1_NARROW_MA = 0.36 # IMAXM1, for a Metal1 line 0.16 to 0.36 um wide
+JMAX_M1_MA_UM = 1.0      # JMAXM1, for a Metal1 line wider than 0.36 um
+M1_NARROW = 360
+
+
+def metal1_capacity_ma(width_nm):
+    if width_nm <= M1_NARROW:
+        return IMAX_M1_NARROW_MA
+    return JMAX_M1_MA_UM * width_nm / 1000
+
+
 def metal2_capacity_ma(width_nm):
     if width_nm <= M2_NARROW:
         return IMAX_M2_NARROW_MA
@@ -122,6 +151,11 @@ def metal2_capacity_ma(width_nm):
 NMOS_MODEL = "sg13_lv_nmos"
 NMOS_W_MIN = 150         # the model's wmin
 NMOS_L_MIN = GAT_LENGTH_MIN
+
+# thin-oxide pMOS model (sg13_lv_pmos in the kit's ngspice library)
+PMOS_MODEL = "sg13_lv_pmos"
+PMOS_W_MIN = 150         # the model's wmin
+PMOS_L_MIN = GAT_LENGTH_MIN
 
 
 def on_grid(value_nm):

@@ -1,4 +1,4 @@
-"""Drawing shared by the finger devices: one diffusion strip, gate heads in rows, straps and a ptap ring.
+"""Drawing shared by the finger devices: one diffusion strip, gate heads in rows, straps and a guard ring.
 
 Every gate is contacted at both ends on a poly head, and a gate can pass
 under another row's Metal1 bar, so two gate nets share one strip. Sources
@@ -11,13 +11,14 @@ input.
 from dataclasses import dataclass
 
 from guardtile import tech, tiler
+from guardtile.primitives import guard_ring
 
 HEAD = tech.CONT_SIZE + 2 * tech.CONT_POLY_ENCLOSE
 HEAD_GAP = 90
 ROW_PITCH = HEAD + tech.GAT_SPACE
+BAR = HEAD - tech.CONT_POLY_ENCLOSE
 STRIPE = 210
 CONNECTOR = 280
-RING = tech.CONT_SIZE + 2 * tech.CONT_ACTIV_ENCLOSE
 RING_MARGIN = 300
 BUS_GAP = 300
 BUS_MIN = 1000
@@ -82,23 +83,33 @@ def bar(y0, y1):
 
 
 def draw(cell, islands, gates, width, length, connectors, drain_net, source_net, paths,
-         tied=None, bare_width=None):
+         tied=None, bare_width=None, strapped=None):
     """Draws the strip and its wiring into cell, with the diffusion from y = 0 to width.
 
     gates: one Finger per gate. paths: the parallel drain-to-source paths,
     each carrying one finger's current. connectors: gate net -> "left", "right" or
     "both". tied: gate net -> island net, for dummies whose gates are tied to
     the nearest island of that net (their top heads are low, their bottom
-    heads in row 1). Returns the port boxes by net and the largest drain
+    heads in row 1). strapped: island net -> gate net, for drain islands
+    joined on Metal1 to that gate's bar in row 0 (a diode connection), with
+    no Via1 or Metal2. Returns the port boxes by net and the largest drain
     current in mA that the wiring carries within the kit's current limits.
     """
     tied = tied or {}
+    strapped = strapped or {}
+    for island_net, gate_net in strapped.items():
+        rows_used = {g.bottom for g in gates if g.net == gate_net}
+        if gate_net not in connectors or rows_used != {0}:
+            raise ValueError(f"{cell.name}: island net {island_net} is strapped to {gate_net}, "
+                             "which has no bar of its own in row 0")
     island_spans, gate_spans = tiler.strip(islands, [g.net for g in gates], length, bare_width)
     cell.box("Activ", 0, 0, island_spans[-1].x1, width)
 
     # source and drain columns
     edge = tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP
     stripes = {}
+    straps = {}
+    strap_fingers = {}
     finger_limits = []
     for index, span in enumerate(island_spans):
         if not span.contacted:
@@ -108,15 +119,26 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
         contacts = cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE,
                                 x0, tech.CONT_ACTIV_ENCLOSE, x0 + tech.CONT_SIZE, width - tech.CONT_ACTIV_ENCLOSE)
         cell.box("Metal1", center - STRIPE // 2, edge, center + STRIPE // 2, width - edge)
-        vias = cell.cut_row("Via1", tech.VIA1_SIZE, tech.VIA1_SPACE, center - tech.VIA1_SIZE // 2,
-                            edge + tech.VIA1_M1_ENDCAP, center + tech.VIA1_SIZE // 2, width - edge - tech.VIA1_M1_ENDCAP)
-        stripes[index] = [span.net, center, edge, width - edge]
-
-        # Contacts and vias alternate along the Metal1 stripe, so it carries only local current.
         driven = sum(1 for g in (index - 1, index) if 0 <= g < len(gates) and gates[g].net not in tied)
-        capacity = min(contacts * tech.IMAX_CONT_MA, vias * tech.IMAX_VIA1_MA, tech.metal2_capacity_ma(STRIPE))
+        if span.net in strapped:
+            straps[index] = center
+            gate_net = strapped[span.net]
+            strap_fingers[gate_net] = strap_fingers.get(gate_net, 0) + driven
+            capacity = min(contacts * tech.IMAX_CONT_MA, tech.metal1_capacity_ma(STRIPE))
+        else:
+            vias = cell.cut_row("Via1", tech.VIA1_SIZE, tech.VIA1_SPACE, center - tech.VIA1_SIZE // 2,
+                                edge + tech.VIA1_M1_ENDCAP, center + tech.VIA1_SIZE // 2,
+                                width - edge - tech.VIA1_M1_ENDCAP)
+            stripes[index] = [span.net, center, edge, width - edge]
+            # Contacts and vias alternate along the Metal1 stripe, so it carries only local current.
+            capacity = min(contacts * tech.IMAX_CONT_MA, vias * tech.IMAX_VIA1_MA, tech.metal2_capacity_ma(STRIPE))
         if driven:
             finger_limits.append(capacity / driven)
+
+    # Every strapped island of a gate net feeds its current along that net's one Metal1 bar in row 0.
+    for gate_net, count in strap_fingers.items():
+        if count:
+            finger_limits.append(tech.metal1_capacity_ma(BAR) / count)
 
     # buses wide enough for every finger at its limit
     current_ma = min(finger_limits) * paths
@@ -139,8 +161,9 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
 
     # gate bars and side connectors
     all_heads = [h for hs in heads.values() for h in hs]
-    inner_left = min(min(s[1] for s in stripes.values()) - STRIPE // 2, min(h[0] for h in all_heads))
-    inner_right = max(max(s[1] for s in stripes.values()) + STRIPE // 2, max(h[1] for h in all_heads))
+    columns = [s[1] for s in stripes.values()] + list(straps.values())
+    inner_left = min(min(columns) - STRIPE // 2, min(h[0] for h in all_heads))
+    inner_right = max(max(columns) + STRIPE // 2, max(h[1] for h in all_heads))
     sides = {
         "left": (inner_left - tech.M1_WIDE_SPACE - CONNECTOR, inner_left - tech.M1_WIDE_SPACE),
         "right": (inner_right + tech.M1_WIDE_SPACE, inner_right + tech.M1_WIDE_SPACE + CONNECTOR),
@@ -158,6 +181,11 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
             if side in (name, "both"):
                 cell.box("Metal1", cx0, bands[1][0], cx1, bands[0][1])
                 ports.setdefault(net, (cx0, 0, cx1, width))
+
+    # diode straps down to the gate bar
+    bottom0, _ = bar(*rows.bottom(0))
+    for center in straps.values():
+        cell.box("Metal1", center - STRIPE // 2, bottom0, center + STRIPE // 2, edge)
 
     # dummy gates tied to an island: by Metal1 at the top, by Via1 to its stripe at the bottom
     for net, island_net in tied.items():
@@ -193,43 +221,21 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     return ports, current_ma
 
 
-def ptap_ring(cell, margin=RING_MARGIN):
-    """A closed ptap ring around everything drawn so far; returns its left side as the port box."""
+def ring_box(cell, kind):
+    """The box that the bulk ring leaves clear, so its diffusion lies RING_MARGIN outside everything drawn."""
     bbox = cell.top.bbox()
-    x0, y0 = bbox.left - margin - RING, bbox.bottom - margin - RING
-    x1, y1 = bbox.right + margin + RING, bbox.top + margin + RING
-    x0, y0 = -tech.snap_up(-x0), -tech.snap_up(-y0)
-    x1, y1 = tech.snap_up(x1), tech.snap_up(y1)
-    sides = [
-        (x0, y0, x1, y0 + RING),
-        (x0, y1 - RING, x1, y1),
-        (x0, y0 + RING, x0 + RING, y1 - RING),
-        (x1 - RING, y0 + RING, x1, y1 - RING),
-    ]
-    for sx0, sy0, sx1, sy1 in sides:
-        cell.box("Activ", sx0, sy0, sx1, sy1)
-        cell.box("Metal1", sx0, sy0, sx1, sy1)
-    for sx0, sy0, sx1, sy1 in sides[:2]:
-        cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE, sx0 + tech.CONT_ACTIV_ENCLOSE, sy0 + tech.CONT_ACTIV_ENCLOSE,
-                     sx1 - tech.CONT_ACTIV_ENCLOSE, sy1 - tech.CONT_ACTIV_ENCLOSE)
-    for sx0, sy0, sx1, sy1 in sides[2:]:
-        cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE, sx0 + tech.CONT_ACTIV_ENCLOSE, sy0 + tech.CONT_SPACE,
-                     sx1 - tech.CONT_ACTIV_ENCLOSE, sy1 - tech.CONT_SPACE)
-    grow = tech.PSD_ENCLOSE_ACTIV
-    cell.box("pSD", x0 - grow, y0 - grow, x1 + grow, y0 + RING + grow)
-    cell.box("pSD", x0 - grow, y1 - RING - grow, x1 + grow, y1 + grow)
-    cell.box("pSD", x0 - grow, y0 + RING + grow, x0 + RING + grow, y1 - RING - grow)
-    cell.box("pSD", x1 - RING - grow, y0 + RING + grow, x1 + grow, y1 - RING - grow)
-    return sides[2]
+    grow = RING_MARGIN - guard_ring.enclosure(kind)
+    return (bbox.left - grow, bbox.bottom - grow, bbox.right + grow, bbox.top + grow)
 
 
-def finish(cell, boxes, current_ma):
-    """Closes a finger device: the ptap ring as B, every port labelled, the boundary and the current rating."""
+def finish(cell, boxes, current_ma, kind="ptap", rated="drain current", metal2=("D", "S")):
+    """Closes a finger device: the guard ring as B, every port labelled, the boundary and the current rating."""
     cell.params["imax_ma"] = round(current_ma, 4)
-    cell.subckt.comment = (f"wiring carries at most {current_ma:.3g} mA of drain current "
+    cell.subckt.comment = (f"wiring carries at most {current_ma:.3g} mA of {rated} "
                            "within the kit's limits for 11 years at 105 C")
-    boxes = dict(boxes, B=ptap_ring(cell))
+    ring = guard_ring.draw(cell, ring_box(cell, kind), guard_ring.WIDTH_MIN, kind, well_inside=kind == "ntap")
+    boxes = dict(boxes, B=ring.port)
     for port in cell.subckt.ports:
-        layer = "Metal2" if port in ("D", "S") else "Metal1"
+        layer = "Metal2" if port in metal2 else "Metal1"
         cell.port(port, layer, *boxes[port])
     cell.boundary()
