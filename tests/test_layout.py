@@ -3,13 +3,31 @@ import pytest
 
 from guardtile import cellset, tech
 from guardtile.primitives.cascode import cascode
+from guardtile.primitives.guard_ring import guard_ring
+from guardtile.primitives.mirror import mirror
 from guardtile.primitives.rfnmos import rfnmos
 
 CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
-    rfnmos(nf=2, wf=0.33, l=0.2),
+    rfnmos(nf=2, wf=0.47, l=0.2),
     rfnmos(nf=4, wf=1.0, l=0.5, dummies=True),
     cascode(nf=3, wf=0.5, l=0.15),
+    guard_ring(box=(-1.5, 2.0, 3.5, 2.5), width=0.5, kind="ptap"),
+    guard_ring(box=(0.0, 0.0, 0.62, 0.62), width=1.5, kind="ntap"),
+    mirror(polarity="n", nf_ref=3, nf_out=9, wf=0.5, l=0.2),
+    mirror(polarity="p", nf_ref=2, nf_out=2, wf=1.0, dummies=False),
 ]
+BUSES = {"rfnmos": ("D", "S"), "cascode": ("D", "S"), "mirror": ("IOUT", "S")}
+
+
+def finger_count(cell):
+    """Gates over diffusion that the parameters ask for, dummies included."""
+    if "wf2" in cell.params:
+        return 2 * cell.params["nf"]
+    if "nf" in cell.params:
+        return cell.params["nf"] + (2 if cell.params.get("dummies") else 0)
+    if "nf_ref" in cell.params:
+        return len(cell.params["pattern"])
+    return 0
 
 
 def read_back(cell, tmp_path):
@@ -70,7 +88,7 @@ def test_both_gate_ends_contacted(cell, tmp_path):
     activ = region(layout, top, "Activ")
     contacts = region(layout, top, "Cont")
     channels = poly & activ
-    assert channels.count() >= cell.params["nf"]
+    assert channels.count() == finger_count(cell)
     for channel in channels.each():
         box = channel.bbox()
         piece = poly.interacting(kdb.Region(channel))
@@ -122,9 +140,9 @@ def test_current_rating(cell, rating_ma):
     assert f"at most {rating_ma:.3g} mA" in cell.subckt.text()
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", [c for c in CELLS if "imax_ma" in c.params], ids=lambda c: c.name)
 def test_buses_carry_the_rating(cell):
-    for port in ("D", "S"):
+    for port in BUSES[cell.name.split("_")[0]]:
         x0, y0, x1, y1 = cell.ports[port].box
         assert min(x1 - x0, y1 - y0) / 1000 * tech.JMAX_M2_MA_UM >= cell.params["imax_ma"] - 1e-9
 

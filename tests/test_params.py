@@ -9,7 +9,8 @@ BAD = [
     (cascode, dict(nf=0, wf=2.0), r"nf = 0: .*at least 1"),
     (rfnmos, dict(nf=2.5, wf=2.0), r"nf = 2.5"),
     (rfnmos, dict(nf=4, wf=0.1), r"wf = 0.1 um is below the model's minimum of 0.15 um"),
-    (rfnmos, dict(nf=4, wf=0.3), r"wf = 0.3 um is below 0.33 um"),
+    (rfnmos, dict(nf=4, wf=0.3), r"wf = 0.3 um is below 0.47 um"),
+    (rfnmos, dict(nf=4, wf=0.465), r"wf = 0.465 um is below 0.47 um"),
     (rfnmos, dict(nf=4, wf=1.002), r"wf = 1.002 um is off the 5 nm grid"),
     (rfnmos, dict(nf=4, wf=2.0, l=0.12), r"l = 0.12 um is below the minimum of 0.13 um"),
     (rfnmos, dict(nf=4, wf=2.0, l=0.1325), r"l = 0.1325 um is off the 5 nm grid"),
@@ -29,7 +30,7 @@ def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, primitive, argu
 
 
 def test_limits_just_inside_draw():
-    assert rfnmos(nf=1, wf=0.33).params["wf"] == 0.33
+    assert rfnmos(nf=1, wf=0.47).params["wf"] == 0.47
     assert rfnmos(nf=1, wf=1.0, l=0.13).params["l"] == 0.13
     assert cascode(nf=1, wf=2.0, wf2=2.0).params["wf2"] == 2.0
 

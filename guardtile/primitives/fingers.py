@@ -11,13 +11,13 @@ input.
 from dataclasses import dataclass
 
 from guardtile import tech, tiler
-from guardtile.primitives import guard_ring
+from guardtile.primitives import guard_ring, params
 
 HEAD = tech.CONT_SIZE + 2 * tech.CONT_POLY_ENCLOSE
 HEAD_GAP = 90
 ROW_PITCH = HEAD + tech.GAT_SPACE
 BAR = HEAD - tech.CONT_POLY_ENCLOSE
-STRIPE = 210
+STRIPE = params.STRIPE
 CONNECTOR = 280
 RING_MARGIN = 300
 BUS_GAP = 300

@@ -2,8 +2,13 @@
 
 from guardtile import tech
 
-# least finger that holds a contact column and a Via1 with their enclosures
-DRAWN_W_MIN = 2 * (tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP) + tech.VIA1_SIZE + 2 * tech.VIA1_M1_ENDCAP
+# Metal1 and Metal2 stripe over each contacted island
+STRIPE = 210
+
+# least finger whose Metal1 stripe holds a contact and a Via1 with their enclosures, and the area of M1.d
+STRIPE_END = tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP
+DRAWN_W_MIN = max(2 * STRIPE_END + tech.VIA1_SIZE + 2 * tech.VIA1_M1_ENDCAP,
+                  2 * STRIPE_END + tech.snap_up(-(-tech.M1_AREA // STRIPE)))
 
 
 def check_kit(kit):
@@ -22,7 +27,7 @@ def finger_width(name, value_um):
     nm = tech.to_nm(value_um, name)
     if nm < DRAWN_W_MIN:
         raise ValueError(f"{name} = {value_um} um is below {DRAWN_W_MIN / 1000} um, "
-                         "the least finger that holds a contact and a Via1")
+                         "the least finger whose Metal1 stripe holds a contact, a Via1 and the area of M1.d")
     return nm
 
 
