@@ -1,0 +1,111 @@
+"""Reads one subcircuit of a netlist that `signoff extract` writes, and sums its capacitance on a net.
+
+Only the element lines that Magic writes are accepted (subcircuit instances,
+resistors and capacitors, with a + continuation), so a line that we cannot
+read stops the figure instead of being left out of it. A net's pieces are
+NET__* in an "rc" netlist, and they count as the net.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    value: float | None = None
+
+
+def value_of(text):
+    match = VALUE.match(text)
+    if not match:
+        raise NetlistError(f"{text!r} is not a value")
+    number = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(number):
+        raise NetlistError(f"{text!r} is not finite")
+    return number
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a + continuation opens the file")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read(path, cell):
+    """The ports and elements of subcircuit cell in the netlist at path."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist at {path}")
+    ports, elements, inside, found = None, [], False, False
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            if inside:
+                if found:
+                    raise NetlistError(f"{path}: subcircuit {cell} is written twice")
+                found, ports = True, tuple(words[2:])
+        elif keyword == ".ends":
+            inside = False
+        elif keyword in (".end", ".include", ".lib", ".param"):
+            continue
+        elif inside:
+            elements.append(element(line))
+    if not found:
+        raise NetlistError(f"{path} holds no subcircuit {cell}")
+    return ports, elements
+
+
+def element(line):
+    words = line.split()
+    kind = words[0][0].upper()
+    if kind in "RC":
+        if len(words) != 4:
+            raise NetlistError(f"cannot read {line!r}")
+        return Element(words[0], (words[1], words[2]), value_of(words[3]))
+    if kind == "X":
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 2:
+            raise NetlistError(f"cannot read {line!r}")
+        return Element(words[0], tuple(nodes[:-1]))
+    raise NetlistError(f"cannot read {line!r}")
+
+
+def on_net(node, net):
+    return node == net or node.startswith(net + "__")
+
+
+def capacitance(elements, net):
+    """Farads between the net (with its pieces) and every other node; a net that carries none is an error."""
+    total, found = 0.0, False
+    for item in elements:
+        if not item.name.upper().startswith("C"):
+            continue
+        inside = [on_net(node, net) for node in item.nodes]
+        if any(inside) and not all(inside):
+            total += item.value
+            found = True
+    if not found:
+        raise NetlistError(f"no capacitor joins {net} to another node")
+    return total
