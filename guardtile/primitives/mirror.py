@@ -22,21 +22,32 @@ POLARITIES = {
 }
 
 
-def spread(count, slots):
-    """Slot indices for count items among slots, evenly spaced and mirrored about the centre where possible."""
+def spread(count, slots, lean_right=False):
+    """Slot indices for count items among slots, evenly spaced and mirrored about the centre where possible.
+
+    An odd count puts one item at the centre; with an even number of slots
+    it falls just left of it, or just right with lean_right.
+    """
     positions = set()
     for k in range(count // 2):
         low = math.ceil((k + 0.5) * slots / count - 1)
         positions |= {low, slots - 1 - low}
     if count % 2:
-        positions.add((slots - 1) // 2)
+        positions.add(slots // 2 if lean_right else (slots - 1) // 2)
     return positions
 
 
 def drain_islands(nf_ref, nf_out):
-    """The drain islands along the strip from the left, as (net, fingers beside it)."""
+    """The drain islands along the strip from the left, as (net, fingers beside it).
+
+    A device with an odd count has a one-finger island at an end: the
+    reference at the left, the output at the right, or at the left when the
+    reference count is even. A lone reference island at the left pulls the
+    reference's centroid that way, so a middle reference island that cannot
+    sit at the centre goes just right of it.
+    """
     full = nf_ref // 2 + nf_out // 2
-    references = spread(nf_ref // 2, full)
+    references = spread(nf_ref // 2, full, lean_right=nf_ref % 2 == 1)
     middle = [("IREF" if slot in references else "IOUT", 2) for slot in range(full)]
     left = [("IREF", 1)] if nf_ref % 2 else []
     right = [("IOUT", 1)] if nf_out % 2 else []
