@@ -57,16 +57,13 @@ for _metal, _number in METAL_NUMBERS.items():
 METALS = tuple(METAL_NUMBERS)
 
 # NWell (5.1), for ntap rings and pMOS devices
-NW_WIDTH = 620           # NW.a
 NW_SPACE = 620           # NW.b, space or notch
 NW_ENCLOSE_PACTIV = 310  # NW.c
 NW_ENCLOSE_NTAP = 240    # NW.e
 
-# pSD and Activ holes in rings (5.5, 5.10)
-ACT_ENCLOSED_AREA = 150000   # Act.e, in nm2
+# pSD, for ptap rings and pMOS devices (5.10)
 PSD_SPACE = 310              # pSD.b, space or notch
 PSD_ENCLOSE_PACTIV_NW = 180  # pSD.c, P+Activ in NWell
-PSD_TO_NACTIV_NW = 30        # pSD.d1, N+Activ in NWell
 PSD_ENCLOSE_PGATE = 300      # pSD.i
 PSD_ENCLOSED_AREA = 250000   # pSD.l, in nm2
 
@@ -152,10 +149,8 @@ NMOS_MODEL = "sg13_lv_nmos"
 NMOS_W_MIN = 150         # the model's wmin
 NMOS_L_MIN = GAT_LENGTH_MIN
 
-# thin-oxide pMOS model (sg13_lv_pmos in the kit's ngspice library)
+# thin-oxide pMOS model (sg13_lv_pmos in the kit's ngspice library), with the nMOS card's wmin and least length
 PMOS_MODEL = "sg13_lv_pmos"
-PMOS_W_MIN = 150         # the model's wmin
-PMOS_L_MIN = GAT_LENGTH_MIN
 
 
 def on_grid(value_nm):
