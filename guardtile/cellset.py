@@ -2,6 +2,8 @@
 
 from guardtile.primitives.cascode import cascode
 from guardtile.primitives.cmim_array import cmim_array
+from guardtile.primitives.guard_ring import guard_ring
+from guardtile.primitives.mirror import mirror
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.rppd_string import rppd_string
 from guardtile.primitives.shield_line import shield_line
@@ -27,4 +29,12 @@ CELLS = [
     (shield_line, dict(length=50.0, width=10.0)),
     (shield_line, dict(length=200.0, width=5.0)),
     (shield_line, dict(length=100.0, width=4.0, layer="TopMetal1")),
+    (guard_ring, dict(box=(0.0, 0.0, 10.0, 10.0), kind="ptap")),
+    (guard_ring, dict(box=(0.0, 0.0, 40.0, 20.0), kind="ptap")),
+    (guard_ring, dict(box=(0.0, 0.0, 10.0, 10.0), kind="ntap")),
+    (guard_ring, dict(box=(0.0, 0.0, 40.0, 20.0), kind="ntap")),
+    (mirror, dict(polarity="n", nf_ref=1, nf_out=1, wf=2.0)),
+    (mirror, dict(polarity="n", nf_ref=1, nf_out=4, wf=2.0)),
+    (mirror, dict(polarity="n", nf_ref=2, nf_out=4, wf=2.0)),
+    (mirror, dict(polarity="p", nf_ref=1, nf_out=2, wf=2.0)),
 ]
