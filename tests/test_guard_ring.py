@@ -1,15 +1,15 @@
 import klayout.db as kdb
 import pytest
 
-from guardtile import build, tech
+from guardtile import build, cellset, tech
 from guardtile.primitives import guard_ring as ring_module
 from guardtile.primitives.guard_ring import guard_ring
 from guardtile.primitives.mirror import mirror
 from guardtile.primitives.rfnmos import rfnmos
 
-RINGS = [
-    guard_ring(box=(0.0, 0.0, 10.0, 10.0), kind="ptap"),
-    guard_ring(box=(0.0, 0.0, 40.0, 20.0), kind="ntap"),
+# signoff's LVS refuses a cell without a device, so these tests of every ring
+# of the set stand in for it (the tool row in signoff/pending)
+RINGS = [primitive(**arguments) for primitive, arguments in cellset.CELLS if primitive is guard_ring] + [
     guard_ring(box=(-3.0, 1.0, 2.0, 1.5), width=0.5, kind="ptap"),
     guard_ring(box=(0.0, 0.0, 0.62, 0.62), width=1.5, kind="ntap"),
 ]
