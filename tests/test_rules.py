@@ -96,12 +96,14 @@ def test_latchup_fails_without_a_contacted_tie(cases, capsys):
     assert "no contacted substrate tie" in lines[-1]
 
 
-@pytest.mark.parametrize("name, layer", [("latchup_no_psd", "pSD (14/0)"), ("latchup_no_contact_layer", "Cont (6/0)")])
-def test_latchup_cannot_judge_without_a_tie_layer(cases, capsys, name, layer):
+# A cell whose guard ring was deleted has no pSD or no contact left at all,
+# which is a violation, not an input that cannot be read.
+@pytest.mark.parametrize("name", ["latchup_no_psd", "latchup_no_contact_layer"])
+def test_latchup_fails_without_any_tie_layer(cases, capsys, name):
     code, lines = run(latchup, [cases[name], TOP], capsys)
-    assert code == CANNOT_JUDGE
-    assert lines == [f"latchup CANNOT JUDGE {TOP}: layer {layer} holds no shape under {TOP}, "
-                     "so a substrate tie cannot be read"]
+    assert code == VIOLATION
+    assert lines[0].startswith("no tie: N+ area")
+    assert "no contacted substrate tie" in lines[-1]
 
 
 # rings
@@ -121,6 +123,7 @@ def test_rings_follows_the_net_through_via1_and_metal2(cases, capsys):
 
 @pytest.mark.parametrize("name, reason", [
     ("rings_gap", "is in no hole of a closed ptap ring"),
+    ("rings_no_psd", "is in no hole of a closed ptap ring"),
     ("rings_outside", "is in no hole of a closed ptap ring"),
     ("rings_other_net", "whose net is VDD, not VSS"),
     ("rings_untied", "whose net carries no label"),
@@ -178,7 +181,6 @@ def test_rings_reads_labels_below_the_top_cell(cases, capsys, net):
 @pytest.mark.parametrize("name, argv, message", [
     ("rings_no_label", [], f"no label VSS on any metal's drawing, pin or text layer under {TOP}"),
     ("rings_tied", ["--net", "B"], f"no label B on any metal's drawing, pin or text layer under {TOP}"),
-    ("rings_no_psd", [], f"layer pSD (14/0) holds no shape under {TOP}, so a ptap ring cannot be read"),
 ])
 def test_rings_cannot_judge_without_its_net_or_layers(cases, capsys, name, argv, message):
     code, lines = run(rings, [cases[name], TOP, *argv], capsys)

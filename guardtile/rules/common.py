@@ -84,20 +84,6 @@ def region(layout, top, name):
     return kdb.Region(top.begin_shapes_rec(index))
 
 
-def holds(layout, top, name):
-    index = layer_index(layout, name)
-    return index is not None and not top.begin_shapes_rec(index).at_end()
-
-
-def require(layout, top, names, purpose):
-    """Stops the check when a layer that it must read holds nothing under top."""
-    for name in names:
-        if not holds(layout, top, name):
-            number, datatype = tech.LAYERS[name]
-            raise CannotJudge(f"layer {name} ({number}/{datatype}) holds no shape under {top.name}, "
-                              f"so {purpose} cannot be read")
-
-
 def trace(layout, top, ptap=False):
     """Extracts the nets of top from Cont up to TopMetal2, named by the labels on every metal.
 

@@ -18,7 +18,7 @@ import klayout.db as kdb
 import numpy as np
 
 from guardtile import tech
-from guardtile.rules.common import CannotJudge, Report, count, main as run, point, read, region, require, span
+from guardtile.rules.common import CannotJudge, Report, count, main as run, point, read, region, span
 
 CIRCLE_SIDES = 64
 CIRCLE_MARGIN = 3        # database units between the polygon's corners and the limit
@@ -144,7 +144,6 @@ def judge(path, top_name, limit_um=tech.LU_B / 1000):
     n_plus = ((activ - psd) - nwell).merged()
     if n_plus.is_empty():
         return Report("latchup", top.name, "no N+ area outside NWell, so there is nothing to judge")
-    require(layout, top, ("pSD", "Cont"), "a substrate tie")
 
     ties = ((activ & psd) - nwell).merged().interacting(region(layout, top, "Cont"))
     if ties.is_empty():

@@ -18,7 +18,7 @@ import klayout.db as kdb
 
 from guardtile import tech
 from guardtile.rules.common import (LABEL_KINDS, CannotJudge, Report, count, layer_index, main as run, read,
-                                    region, require, span, trace)
+                                    region, span, trace)
 
 
 
@@ -130,7 +130,6 @@ def judge(path, top_name, patterns=(), net="VSS"):
     if not devices:
         kind = "no instance of " + ", ".join(patterns) if patterns else "no nMOS channel"
         return Report("rings", top.name, f"no device to judge ({kind})")
-    require(layout, top, ("Activ", "pSD", "Cont", "Metal1"), "a ptap ring")
     if not has_label(layout, top, net):
         raise CannotJudge(f"no label {net} on any metal's drawing, pin or text layer under {top.name}")
 
