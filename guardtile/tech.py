@@ -122,18 +122,6 @@ VIA1_M1_ENDCAP = 50      # V1.c1
 # latch-up (7.2)
 LU_B = 20000             # LU.b, N+Activ in PWell to a pSD-PWell tie, at most
 
-# least metal width and area for the shield line (5.16 M1.a M1.d, 5.17 Mn.a Mn.d, 5.22 TM1.a, 5.25 TM2.a)
-TM1_WIDTH = 1640
-TM2_WIDTH = 2000
-METAL_WIDTH_MIN = {"Metal1": M1_WIDTH, "Metal2": MN_WIDTH, "Metal3": MN_WIDTH, "Metal4": MN_WIDTH,
-                   "Metal5": MN_WIDTH, "TopMetal1": TM1_WIDTH, "TopMetal2": TM2_WIDTH}
-METAL_AREA_MIN = {"Metal1": M1_AREA, "Metal2": MN_AREA, "Metal3": MN_AREA, "Metal4": MN_AREA, "Metal5": MN_AREA}
-
-# The shield reaches this many line heights past each edge of the line, so
-# nearly all of the fringe field ends on it (a design choice, not a rule).
-SHIELD_MARGIN_HEIGHTS = 3
-SHIELD_PIN = 1000
-
 # metal slits (7.3): drawn on datatype 24 inside the metal, which the masks leave open
 for _metal, _number in METAL_NUMBERS.items():
     LAYERS[_metal + ".slit"] = (_number, 24)
@@ -181,6 +169,14 @@ TV1_SIZE = 420                # TV1.a
 TV1_SPACE = 420               # TV1.b
 TV1_TM1_ENCLOSE = 420         # TV1.d
 TM1_WIDTH = 1640              # TM1.a
+
+# TopMetal2 (5.25)
+TM2_WIDTH = 2000              # TM2.a
+
+# least width and area of each metal (5.16 M1.a M1.d, 5.17 Mn.a Mn.d, 5.22 TM1.a, 5.25 TM2.a)
+METAL_WIDTH_MIN = {"Metal1": M1_WIDTH, "Metal2": MN_WIDTH, "Metal3": MN_WIDTH, "Metal4": MN_WIDTH,
+                   "Metal5": MN_WIDTH, "TopMetal1": TM1_WIDTH, "TopMetal2": TM2_WIDTH}
+METAL_AREA_MIN = {"Metal1": M1_AREA, "Metal2": MN_AREA, "Metal3": MN_AREA, "Metal4": MN_AREA, "Metal5": MN_AREA}
 
 # unsalicided p+ poly resistor (6.3, with EXTBlock 5.12 and SalBlock 5.13)
 RPPD_WIDTH = 500              # Rppd.a

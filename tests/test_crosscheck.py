@@ -6,14 +6,13 @@ shares none of the bench's arithmetic: its own bias search by interpolation,
 its own analysis, and scikit-rf for the two-port algebra.
 """
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
-from guardtile import build, spice
+from guardtile import spice
 from guardtile.primitives.cascode import cascode
 from guardtile.primitives.rfnmos import rfnmos
 
@@ -24,27 +23,13 @@ F0_HZ = 24e9
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    paths = {}
-    for cell in (rfnmos(nf=16, wf=2.0), cascode(nf=16, wf=2.0)):
-        paths[cell.name] = folder / f"{cell.name}.spice"
-        cell.write_spice(paths[cell.name])
-    return paths
+def schematic(write_schematics):
+    return write_schematics(rfnmos(nf=16, wf=2.0), cascode(nf=16, wf=2.0))
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    build.build(REPO / "build")
-    cells = ["rfnmos_16x2", "cascode_16x2"]
-    result = subprocess.run(["signoff", "extract", "signoff/cells.toml", *cells], cwd=REPO,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    paths = {cell: REPO / "build" / "extracted" / f"{cell}.spice" for cell in cells}
-    for path in paths.values():
-        assert path.is_file(), f"{path} was not written"
-    return paths
+def extracted(extract):
+    return extract(*["rfnmos_16x2", "cascode_16x2"])
 
 
 def header(cell_file, title):

@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from guardtile import build, spice
+from guardtile import spice
 from guardtile.primitives.guard_ring import guard_ring
 from guardtile.primitives.mirror import mirror
 
@@ -31,27 +31,13 @@ FIGURES = ["iref_ma", "iout_ma", "vref_v", "iout_iref_ratio"]
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    build.build(REPO / "build")
-    cells = [NMOS.name, PMOS.name, RING.name]
-    result = subprocess.run(["signoff", "extract", "signoff/cells.toml", *cells], cwd=REPO,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    paths = {cell: REPO / "build" / "extracted" / f"{cell}.spice" for cell in cells}
-    for path in paths.values():
-        assert path.is_file(), f"{path} was not written"
-    return paths
+def extracted(extract):
+    return extract(*[NMOS.name, PMOS.name, RING.name])
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    paths = {}
-    for cell in (NMOS, PMOS):
-        paths[cell.name] = folder / f"{cell.name}.spice"
-        cell.write_spice(paths[cell.name])
-    return paths
+def schematic(write_schematics):
+    return write_schematics(NMOS, PMOS)
 
 
 def mirror_deck(cell, cell_file):

@@ -6,12 +6,11 @@ with a value worked out from the kit's documented densities and sheet
 resistances and the drawn geometry.
 """
 
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from guardtile import build, spice
+from guardtile import spice
 from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rppd_string import rppd_string
 
@@ -61,27 +60,13 @@ def rppd_hand_ohm(segments, w, l):
 
 
 @pytest.fixture(scope="module")
-def schematic(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("schematic")
-    paths = {}
-    for cell in (cmim_array(**ARRAY), rppd_string(**STRING)):
-        paths[cell.name] = folder / f"{cell.name}.spice"
-        cell.write_spice(paths[cell.name])
-    return paths
+def schematic(write_schematics):
+    return write_schematics(cmim_array(**ARRAY), rppd_string(**STRING))
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    build.build(REPO / "build")
-    cells = ["cmim_4x4_10x10", "rppd_6x0p5x10"]
-    result = subprocess.run(["signoff", "extract", "signoff/cells.toml", *cells], cwd=REPO,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    paths = {cell: REPO / "build" / "extracted" / f"{cell}.spice" for cell in cells}
-    for path in paths.values():
-        assert path.is_file(), f"{path} was not written"
-    return paths
+def extracted(extract):
+    return extract(*["cmim_4x4_10x10", "rppd_6x0p5x10"])
 
 
 def bench(name, cell_file, folder, names):

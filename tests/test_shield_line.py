@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from guardtile import build, cellset, spice, stack, tech
 from guardtile.primitives.rfnmos import rfnmos
-from guardtile.primitives.shield_line import line_model, shield_line, slit_rows
+from guardtile.primitives.shield_line import MARGIN_HEIGHTS, line_model, shield_line, slit_rows
 from guardtile.rules.common import label_nets, read
 
 REPO = Path(__file__).resolve().parents[1]
@@ -134,7 +134,7 @@ def test_line_sits_over_the_plate_with_its_margin():
     (plate,) = cell.shapes("Metal1")
     assert line == (0, 29190, 50000, 39190)
     assert plate == (0, 0, 50000, 68380)
-    assert line[1] - plate[1] == plate[3] - line[3] >= tech.SHIELD_MARGIN_HEIGHTS * height * 1000
+    assert line[1] - plate[1] == plate[3] - line[3] >= MARGIN_HEIGHTS * height * 1000
     assert cell.ports["A"].box[0] == 0 and cell.ports["B"].box[2] == 50000
     assert cell.ports["A"].layer == cell.ports["B"].layer == "TopMetal2"
     assert cell.ports["GND"].layer == "Metal1"

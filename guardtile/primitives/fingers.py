@@ -31,6 +31,12 @@ class Finger:
     top: str = "high"
 
 
+def with_dummies(islands, gates):
+    """Adds a dummy finger at each end of a strip, its gate and outer island on S, and returns the tie map."""
+    dummy = Finger("dummy", bottom=1, top="low")
+    return ["S", *islands, "S"], [dummy, *gates, dummy], {"dummy": "S"}
+
+
 def head_overhang(length):
     """How far a poly head reaches past its finger on each side, on the grid."""
     return max(0, (HEAD - length) // 2 // tech.GRID * tech.GRID)

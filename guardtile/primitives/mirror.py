@@ -100,10 +100,7 @@ def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.
     gates = [fingers.Finger("IREF", bottom=0, top="high") for _ in nets]
     tied = None
     if dummies:
-        islands = ["S", *islands, "S"]
-        dummy = fingers.Finger("dummy", bottom=1, top="low")
-        gates = [dummy, *gates, dummy]
-        tied = {"dummy": "S"}
+        islands, gates, tied = fingers.with_dummies(islands, gates)
     paths = nf_ref + nf_out
     boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"IREF": "both"}, "IOUT", "S", paths,
                                      tied=tied, strapped={"IREF": "IREF"})

@@ -24,10 +24,7 @@ def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
     gates = [fingers.Finger("G", bottom=0, top="high") for _ in range(nf)]
     tied = None
     if dummies:
-        islands = ["S", *islands, "S"]
-        dummy = fingers.Finger("dummy", bottom=1, top="low")
-        gates = [dummy, *gates, dummy]
-        tied = {"dummy": "S"}
+        islands, gates, tied = fingers.with_dummies(islands, gates)
     boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", nf, tied=tied)
     fingers.finish(cell, boxes, current_ma)
 

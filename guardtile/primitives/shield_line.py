@@ -1,6 +1,6 @@
 """Signal line over a grounded shield plate, drawn as a wire and modelled as a lumped RLC ladder.
 
-The plate reaches SHIELD_MARGIN_HEIGHTS line heights past each edge of the
+The plate reaches MARGIN_HEIGHTS line heights past each edge of the
 line, so nearly all of the fringe field ends on it, and carries rows of slits
 in its margins where it is wider than Slt.c allows. The model view takes the
 line's capacitance in vacuum, C'0, from van der Meijs and Fokkema's
@@ -18,6 +18,11 @@ from guardtile import stack, tech
 from guardtile.cell import Cell
 from guardtile.netlist import Subckt
 from guardtile.primitives import params
+
+# The plate reaches this many line heights past each edge of the line, so
+# nearly all of the fringe field ends on it (a design choice, not a rule).
+MARGIN_HEIGHTS = 3
+PIN_LENGTH = 1000
 
 SECTION_FREQUENCY_HZ = 60e9
 SECTIONS_PER_WAVELENGTH = 20
@@ -150,7 +155,7 @@ def shield_line(length: float = 50.0, width: float = 10.0, layer: str = "TopMeta
             name += f"_over_{SHORT_NAMES[shield]}"
 
     model = line_model(length, width, layer, shield)
-    margin = tech.snap_up(math.ceil(tech.SHIELD_MARGIN_HEIGHTS * model.height_um * 1000))
+    margin = tech.snap_up(math.ceil(MARGIN_HEIGHTS * model.height_um * 1000))
     margin, slits = slit_rows(length_nm, width_nm, margin)
     cell = Cell.new(name, ("A", "B", "GND"), length=length, width=width, layer=layer, shield=shield)
 
@@ -167,7 +172,7 @@ def shield_line(length: float = 50.0, width: float = 10.0, layer: str = "TopMeta
     end = min(width_nm, length_nm // 3 // tech.GRID * tech.GRID)
     cell.port("A", layer, 0, margin, end, margin + width_nm)
     cell.port("B", layer, length_nm - end, margin, length_nm, margin + width_nm)
-    pin = min(tech.SHIELD_PIN, length_nm, margin)
+    pin = min(PIN_LENGTH, length_nm, margin)
     left = (length_nm - pin) // 2 // tech.GRID * tech.GRID
     cell.port("GND", shield, left, 0, left + pin, pin)
     cell.boundary()

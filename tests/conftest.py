@@ -1,0 +1,42 @@
+"""Fixtures shared by the tests that simulate the cells: their schematics, and their netlists as signoff extracts them."""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from guardtile import build
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def extract():
+    """Builds the cell set once, then returns a function that extracts named cells with signoff."""
+    build.build(REPO / "build")
+
+    def run(*cells):
+        result = subprocess.run(["signoff", "extract", "signoff/cells.toml", *cells], cwd=REPO,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            pytest.fail(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+        paths = {cell: REPO / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+        for path in paths.values():
+            assert path.is_file(), f"{path} was not written"
+        return paths
+
+    return run
+
+
+@pytest.fixture(scope="module")
+def write_schematics(tmp_path_factory):
+    """Returns a function that writes the subcircuits of cells to a folder and gives their paths by name."""
+    def run(*cells):
+        folder = tmp_path_factory.mktemp("schematic")
+        paths = {}
+        for cell in cells:
+            paths[cell.name] = folder / f"{cell.name}.spice"
+            cell.write_spice(paths[cell.name])
+        return paths
+
+    return run
