@@ -20,7 +20,7 @@ has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 onwards were found while building the
 primitives.
 
-Status is given as of step 1 in the architecture's section Order of work. A
+Status is given as of step 2 in the architecture's section Order of work. A
 row is covered when its test runs in CI now. An open row names the step that
 brings its test, and for C1 to C5 also the part that carries the fix.
 
@@ -252,12 +252,18 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - A pytest case compares the lead term of a drawn lead 50 um long and
        10 um wide with the hand value of about 25 pH, and the sizing report
        gives L_S, L_G and L_D with their leads.
-     - open, listed under ``guardtile:cell:spiral`` and
-       ``guardtile:cell:shield_line``, steps 2 and 3, used by sizing in
-       step 4. The run ``signoff run signoff/cells.toml`` in the CI run of
-       commit 74a6c39 gives the extracted 16 x 2 um device an fT of 44 to
-       62 GHz at 0.15 mA/um, so L_S is nearer 130 to 180 pH than 53 pH, and
-       a 25 pH lead is still 14 to 20% of it.
+     - partly covered. ``shield_line`` carries the series inductance in
+       its model view, from the drawn length and width and the height over
+       its shield read from the kit's interconnect file, and
+       ``tests/test_shield_line.py`` compares it with Hammerstad and
+       Jensen's line. Over a Metal1 shield the 50 x 10 um TopMetal2 lead
+       gives 18.2 pH, against 26 pH for the bare bar by Grover's formula,
+       which is where the estimate of about 25 pH came from. The spiral's
+       leads stay open under ``guardtile:cell:spiral``, step 3, and their
+       use in sizing in step 4. The run ``signoff run signoff/cells.toml``
+       in the CI run of commit 74a6c39 gives the extracted 16 x 2 um device
+       an fT of 44 to 62 GHz at 0.15 mA/um, so L_S is nearer 130 to 180 pH
+       than 53 pH, and an 18 pH lead is still 10 to 14% of it.
    * - C5
      - The pi model fixes the spiral's series resistance at its 24 GHz skin
        value, while ``mu_min`` is judged from 1 to 60 GHz. At 3 GHz the true
@@ -322,6 +328,54 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        figure comes from.
      - The sizing report, with both forms at the binding cases.
      - open, step 4
+   * - S4
+     - The kit's DRC deck, which ``signoff`` runs, judges LU.b as the N+
+       areas that no tie grown by 20 um touches. An N+ area then passes when
+       any part of it lies within 20 um of a tie, while the rule asks it of
+       every part. A 60 um N+ strip with a tie 1 um from one end passed the
+       deck with no marker, and the same strip with its tie 25 um farther
+       away was flagged.
+     - medium
+     - The own check ``latchup`` asks LU.b of every part of every N+ area,
+       and the pending list keeps the deck's rule open as a ``tool:`` row.
+     - ``make rules`` on every cell of the set in CI, and
+       ``tests/test_rules.py`` with a strip whose near end is in reach and
+       whose far end is not.
+     - covered by the own check, open as ``guardtile:tool:lu_b``
+   * - S5
+     - ``signoff`` cannot judge a cell that is only metal. Its LVS refuses a
+       schematic with no device, which a guard ring and a shield line never
+       hold, and its extraction refuses a cell whose two ports are one net,
+       which a line with a port at each end always is. The kit's ``ptap1``
+       and ``ntap1`` count as wires, and a metal resistor marker extracts as
+       an ideal resistor, so neither gives such a cell a device that
+       ``signoff`` accepts.
+     - medium
+     - The rings and lines stay in ``signoff/cells.toml``, so DRC judges
+       them, with ``tool:`` rows for their LVS, the lines' extraction and
+       the ``shield_line_c`` row. Own tests stand in for the connectivity.
+     - ``tests/test_guard_ring.py`` on every ring of the set and the drawn
+       net tracing of ``tests/test_shield_line.py`` on every line of the
+       set.
+     - open as ``tool:`` rows. In the LNA the rings and leads are part of a
+       cell with devices, so its LVS and extraction will see them.
+   * - S6
+     - A finger narrower than 0.47 um leaves its Metal1 stripe under the
+       least Metal1 area (M1.d), which the kit's DRC reported for
+       ``rfnmos``, ``cascode`` and ``mirror`` alike.
+     - low
+     - The finger devices refuse a finger under 0.47 um.
+     - ``tests/test_params.py``
+     - covered
+   * - S7
+     - The plan's own check ``wide_space`` repeats M1.e, M1.f, Mn.e, Mn.f
+       and TM2.bR, which the kit's DRC deck runs in every ``signoff`` DRC
+       with the same widths, runs and spacings.
+     - low
+     - No own check is written for wide spacing, since ``signoff`` judges it,
+       and its pending row was dropped.
+     - every ``signoff`` DRC
+     - covered by ``signoff``
 
 What held
 ---------

@@ -7,77 +7,21 @@ parameters, so the layout, the netlist and the model agree by construction.
 The LNA is meant to show this by meeting its specification on the extracted
 netlist over corners and mismatch, clean in DRC and LVS.
 
-Four primitives are drawn now.
+Seven primitives are drawn now. The LNA, its spirals and its bias reference
+come in later steps.
 
 | primitive | parameters | ports | devices in the subcircuit |
 |---|---|---|---|
 | `rfnmos` | nf, wf, l, dummies | D G S B | nf instances of `sg13_lv_nmos` with w = wf, ng = 1, rfmode = 1 |
 | `cascode` | nf, wf, wf2, l | D G1 G2 S B | nf series pairs of `sg13_lv_nmos`, each pair with its own middle node |
-| `cmim_array` | rows, cols, w, l | PLUS MINUS | rows x cols instances of `cap_cmim` with the unit's w and l, top plate first |
+| `mirror` | polarity, nf_ref, nf_out, wf, l, dummies | IREF IOUT S B | one `sg13_lv_nmos` or `sg13_lv_pmos` for each finger with w = wf, ng = 1, dummies shorted to S |
+| `cmim_array` | rows, cols, w, l | PLUS MINUS | one `cap_cmim` for each unit with the unit's w and l, top plate first |
 | `rppd_string` | segments, w, l | A B | one `rppd` for each segment with w, l and b = 0, in series through the strap nodes |
-| `shield_line` | length, width, layer, shield | A B GND | none; its model view is a lumped RLC ladder |
-| `mirror` | polarity, nf_ref, nf_out, wf, l, dummies | IREF IOUT S B | one `sg13_lv_nmos` or `sg13_lv_pmos` per finger with w = wf, ng = 1, dummies shorted to S |
 | `guard_ring` | box, width, kind | RING | none |
+| `shield_line` | length, width, layer, shield | A B GND | none; its model view is a lumped RLC ladder |
 
-The two finger devices are drawn on one diffusion strip with vertical
-fingers, and every gate is contacted at both ends on poly heads. Sources fall on Via1 and Metal2
-stripes to a source bus below the strip. Drains rise to a drain bus that
-runs between the rows of gate heads above the strip, so no drain stripe
-crosses the bar of a gate whose heads lie beyond the bus. The cascode puts
-its input gate there and its cascode gate, an AC ground, below the bus; at
-the bottom the cascode gate passes under the input gate's Metal1 bar to a
-second row. Each input finger's drain island is the source of its own
-cascode finger, with no contact, so the middle node is as small as the poly
-rules allow. A closed ptap ring, drawn by `guard_ring`, carries the bulk. A wider cascode finger
-(`wf2`) needs a stepped diffusion, which is not drawn yet, so any `wf2`
-other than `wf` is refused. No subcircuit carries
-`m=`: every finger is its own instance, as `signoff` extracts it. A finger
-is at least 0.47 um wide, because a narrower one leaves its Metal1 stripe
-under the least Metal1 area (M1.d).
-
-The mirror puts a diode-connected reference and an output device on one
-strip, and every gate is IREF. Each drain island is shared by the two
-fingers beside it, so the two devices are interleaved island by island. The
-reference islands are spread evenly among the output islands and mirrored
-about the centre of the strip where the counts allow (2:8 is OOOORROOOO),
-and a device with an odd finger count takes a one-finger island at an end
-(1:4 is ROOOO). The reference drain islands are strapped on Metal1 to the
-gate bar below the strip, and the output drains rise to a Metal2 bus
-between the gate rows. A dummy finger at each end has its gate and its
-outer island on S. The pMOS mirror lies in NWell with pSD over its strip,
-and an ntap ring is its B. The ratio nf_out / nf_ref must be a whole number.
-
-The guard ring leaves a box clear and closes around it: a ptap ring (Activ
-under pSD) to the substrate, or an ntap ring (N+ Activ with 0.24 um of NWell
-on both sides). It is contacted on every side under Metal1, and RING is
-labelled on its left side. The finger devices draw their bulk ring with the
-same function, 0.3 um outside everything else they draw. A ring holds no
-device, and the LVS of `signoff` refuses a schematic without one, so the
-four rings of the set fail LVS while they pass DRC and extraction.
-
-The MIM array places its units on a grid at the least MIM spacing. One
-Metal5 sheet is the common bottom plate (MINUS), and one TopMetal1 sheet,
-joined to every unit by its own Vmim array, is the common top plate (PLUS),
-so the sheets themselves strap the array. MINUS is labelled on a Metal5 strip
-below the array and clear of every MIM, because Magic reads a Metal5 label
-over a MIM plate as the top plate's. The rppd string puts its segments side
-by side, each a straight PolyRes body between two contacted GatPoly heads,
-and joins them in series by Metal1 straps at alternate ends. SalBlock covers
-the bodies, and pSD and EXTBlock cover the whole string, so Magic and the
-kit's LVS deck both read every segment as one rppd with the drawn w and l and
-no bend. The string's substrate is node 0 of its subcircuit, which is where
-the extraction ties a substrate that has no tap.
-
-Each finger device also rates its own wiring. From the contacts, vias and
-Metal2 stripes it has drawn, and the current limits of the SG13G2 process
-specification (section 2.15, 11 years at 105 C), it finds the largest drain
-current it can carry, sizes its buses for that current and writes the
-figure in the first line of its subcircuit and in `cell.params["imax_ma"]`.
-At the least finger pitch a finger carries at most 0.3 mA, so a 16 x 2 um
-device is rated for 4.8 mA (0.15 mA/um). A mirror rates its output current.
-Its reference islands feed their current along Metal1, 0.36 mA at most in a
-line up to 0.36 um wide, so the 1:4 mirror of 2 um fingers is rated for
-1.2 mA and the 2:4 mirror for 0.72 mA.
+No subcircuit carries `m=`: every finger and every unit is its own instance,
+as `signoff` extracts it.
 
 ```python
 from guardtile.primitives.rfnmos import rfnmos
@@ -87,6 +31,74 @@ cell.write_gds("rfnmos_16x2.gds")
 cell.write_spice("rfnmos_16x2.spice")
 print(cell.ports["G"].box)            # ports are data: name, metal, box in nm
 ```
+
+## Primitives
+
+### Finger devices
+
+`rfnmos`, `cascode` and `mirror` are drawn on one diffusion strip with
+vertical fingers, and every gate is contacted at both ends on poly heads.
+Sources fall on Via1 and Metal2 stripes to a source bus below the strip.
+Drains rise to a drain bus that runs between the rows of gate heads above
+the strip, so no drain stripe crosses the bar of a gate whose heads lie
+beyond the bus. The cascode puts its input gate there and its cascode gate,
+an AC ground, below the bus. At the bottom the cascode gate passes under the
+input gate's Metal1 bar to a second row. Each input finger's drain island is
+the source of its own cascode finger, with no contact, so the middle node is
+as small as the poly rules allow. A wider cascode finger (`wf2`) needs a
+stepped diffusion, which is not drawn yet, so any `wf2` other than `wf` is
+refused. A finger is at least 0.47 um wide, because a narrower one leaves its
+Metal1 stripe under the least Metal1 area (M1.d). Each device closes with a
+guard ring as B, 0.3 um outside everything else it draws: a ptap ring for
+nMOS, an ntap ring for pMOS.
+
+The mirror puts a diode-connected reference and an output device on one
+strip, and every gate is IREF. Each drain island is shared by the two fingers
+beside it, so the two devices are interleaved island by island. The reference
+islands are spread evenly among the output islands and mirrored about the
+centre of the strip where the counts allow (2:8 is OOOORROOOO). A device with
+an odd finger count takes a one-finger island at an end (1:4 is ROOOO), so an
+even `nf_ref` keeps the two centroids together. The reference drain islands
+are strapped on Metal1 to the gate bar below the strip, and the output drains
+rise to a Metal2 bus between the gate rows. A dummy finger at each end has
+its gate and its outer island on S. The pMOS mirror lies in NWell with pSD
+over its strip. The ratio nf_out / nf_ref must be a whole number.
+
+Each finger device rates its own wiring. From the contacts, vias and stripes
+it has drawn, and the current limits of the SG13G2 process specification
+(section 2.15, 11 years at 105 C), it finds the largest drain current it can
+carry, sizes its buses for that current and writes the figure in the first
+line of its subcircuit and in `cell.params["imax_ma"]`. At the least finger
+pitch a finger carries at most 0.3 mA, so a 16 x 2 um device is rated for
+4.8 mA (0.15 mA/um). A mirror rates its output current. Its reference islands
+feed their current along Metal1, 0.36 mA at most in a line up to 0.36 um
+wide, so the 1:4 mirror of 2 um fingers is rated for 1.2 mA and the 2:4
+mirror for 0.72 mA.
+
+### Guard ring
+
+The guard ring leaves a box clear and closes around it: a ptap ring (Activ
+under pSD) to the substrate, or an ntap ring (N+ Activ with 0.24 um of NWell
+on both sides). It is contacted on every side under Metal1, and RING is
+labelled on its left side. The finger devices draw their bulk ring with the
+same function.
+
+### MIM array and rppd string
+
+The MIM array places its units on a grid at the least MIM spacing. One Metal5
+sheet is the common bottom plate (MINUS), and one TopMetal1 sheet, joined to
+every unit by its own Vmim array, is the common top plate (PLUS), so the
+sheets themselves strap the array. MINUS is labelled on a Metal5 strip below
+the array and clear of every MIM, because Magic reads a Metal5 label over a
+MIM plate as the top plate's.
+
+The rppd string puts its segments side by side, each a straight PolyRes body
+between two contacted GatPoly heads, and joins them in series by Metal1
+straps at alternate ends. SalBlock covers the bodies, and pSD and EXTBlock
+cover the whole string, so Magic and the kit's LVS deck both read every
+segment as one rppd with the drawn w and l and no bend. The string's
+substrate is node 0 of its subcircuit, which is where the extraction ties a
+substrate that has no tap.
 
 ### Shield line
 
@@ -116,18 +128,14 @@ the DC value, with no skin effect and no temperature coefficient.
 | 200 x 5 um, TopMetal2 over Metal1 | 0.44 ohm | 90.7 pH | 20.1 fF | 2 |
 | 100 x 4 um, TopMetal1 over Metal1 | 0.45 ohm | 38.5 pH | 11.8 fF | 1 |
 
-For every lead above the inductance per length lies within 1% of Hammerstad
-and Jensen's microstrip expressions, for example 0.364 against 0.362 pH/um
-for the 50 x 10 um lead. The design review's estimate of about 25 pH for that
-lead is the partial inductance of the bare bar, 26 pH by Grover's formula.
-Over the shield the return current in the plate takes about 9 pH off, which
-leaves 17 pH by Grover's filaments and 18.2 pH by the line formula.
-
-The shield line is not signed off yet. `signoff` refuses a schematic with no
-device ("the schematic holds no device") and will not extract a cell whose
-two ports are one net ("the ports A and B are shorted"), and SPICE cannot
-join A and B without a device. The three sizes in `guardtile/cellset.py` are
-built and pass DRC, but `signoff/cells.toml` does not list them.
+The figures are those of `guardtile/primitives/shield_line.py`, as
+`tests/test_shield_line.py` holds them. For every lead above the inductance
+per length lies within 1% of Hammerstad and Jensen's microstrip expressions,
+for example 0.364 against 0.362 pH/um for the 50 x 10 um lead. The design
+review's estimate of about 25 pH for that lead is the partial inductance of
+the bare bar, 26 pH by Grover's formula. Over the shield the return current in
+the plate takes about 9 pH off, which leaves 17 pH by Grover's filaments and
+18.2 pH by the line formula.
 
 ## Set-up
 
@@ -151,60 +159,70 @@ extraction and our benches over the corners, and judges every row of a
 configuration. Only a run whose last line is `SIGNOFF PASS` is signed off.
 A run that ends `SIGNOFF OPEN` has failed only on rows that stand in
 `signoff/pending`, which lists every part of the specification not yet built
-or met.
+or met, and every place where `signoff` cannot serve the design (its rows
+begin with `tool:`).
 
 | configuration | contents | verdict now |
 |---|---|---|
-| `signoff/cells.toml` | the primitives of `guardtile/cellset.py` but the shield lines, with their own rows | PASS |
-| `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows | FAIL, on the LVS of the four guard rings only |
+| `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows and the guard ring faults | OPEN, on `tool:` rows only |
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
+
+The cell set is not signed off, because `signoff` cannot judge two of its
+primitives whole. Its LVS refuses a schematic that holds no device ("the
+schematic holds no device"), which a guard ring and a shield line never hold,
+and it will not extract a cell whose two ports are one net ("the ports A and
+B are shorted"), which a line with a port at each end always is. The kit's
+`ptap1` and `ntap1` count as wires there, and a metal resistor marker extracts
+as an ideal resistor, which it refuses too. Every guard ring and shield line
+of the set passes DRC, and the guard rings pass extraction. Until `signoff`
+can serve them, `tests/test_guard_ring.py` holds every ring of the set as one
+closed piece of Activ and of Metal1, contacted on every side with RING
+labelled on it, and `tests/test_shield_line.py` traces A, B and GND through
+the drawn metal stack of every shield line of the set. The `tool:` rows in
+`signoff/pending` name each item.
+
+## Results
 
 The rows of `signoff/cells.toml` are measured by our benches on the
 extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. Passives
 follow the transistors as in the LNA's specification, so SS takes the kit's
-wcs resistors and capacitors and FF its bcs ones. Without that `signoff`
-loads typical passives at every corner. The worst points of `rfnmos_ft` and
-`cascode_mag` come from `signoff run signoff/cells.toml` in the CI run of
-commit 74a6c39, whose stage times are in `doc/ci_times.md`, and those of
-`cmim_c` and `rppd_r` from the same command on commit fa89969.
+wcs resistors and capacitors and FF its bcs ones. The worst points below come
+from `signoff run signoff/cells.toml` on commit d219a95.
 
 | row | bench | worst point | limit |
 |---|---|---|---|
 | `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 44.4 GHz at SS, 125 C | at least 30 GHz |
 | `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.1 dB at SS, 125 C | at least 10 dB |
+| `mirror_ratio` | IOUT / IREF of the 1:4 nMOS mirror of 2 um fingers, 0.2 mA into IREF, IOUT at the voltage of IREF | 4.011 at FF, -40 C (4.008 at SS, 125 C) | 3.96 to 4.04 |
 | `cmim_c` | capacitance from Im(Y) at 10 MHz, 4 x 4 units of 10 x 10 um | 2.678 pF at SS, 125 C (2.196 pF at FF, -40 C) | 2.135 to 2.717 pF |
 | `rppd_r` | DC resistance, six segments of 0.5 x 10 um | 28.12 kohm at FF, -40 C (35.05 kohm at SS, 125 C) | 20 to 100 kohm |
-| `mirror_ratio` | IOUT / IREF of the 1:4 nMOS mirror of 2 um fingers, 0.2 mA into IREF, IOUT at the voltage of IREF | 4.0106 at FF, -40 C | 3.96 to 4.04 |
 | `guard_ring_c` | capacitance of the ntap ring around a 40 x 20 um box to the substrate | 8.65 fF at every corner | at most 10 fF |
+| `shield_line_c` | capacitance at 1 MHz of the 50 x 10 um line to its shield | no value: the cell cannot be extracted | 3.8 to 8.8 fF |
 
-The figures of the last two rows come from `signoff run signoff/cells.toml`
-on the branch that added them. Magic extracts no resistance for a ring that
-holds no device. A ptap ring is the substrate node itself, and an ntap ring
-carries one capacitor to the substrate, the Metal1 fringe of its edges
-(Magic has no capacitance for the NWell junction). That capacitance is the
-only figure the extracted netlist holds of a guard ring, so `guard_ring_c`
-reports it through a command (`benches/ring_c.py`) that reads the netlist.
+The two bias rows, which hold each bench of `rfnmos_ft` and `cascode_mag` at
+its current, are met within 0.01%. The extracted cascode has k from 0.69
+(FF, -40 C) to 1.04 (SS, 125 C), so at most points its gain is the maximum
+stable gain. The design review table keeps that open as finding S1.
 
-Each figure is compared at TT and 27 C with a second simulation in
-`tests/test_crosscheck.py`: fT with h21 and gm / Cgg from Y-parameters of two
-AC runs, the gain with scikit-rf's maximum available or stable gain from the
-same Y-parameters. The extracted cascode has k from 0.69 (FF, -40 C) to 1.04
-(SS, 125 C), so at most points its figure is the maximum stable gain. The
-design review table keeps that open as finding S1.
+Magic extracts no resistance for a ring that holds no device. A ptap ring is
+the substrate node itself, and an ntap ring carries one capacitor to the
+substrate, the Metal1 fringe of its edges (Magic has no capacitance for the
+NWell junction). That capacitance is the only figure that the extracted
+netlist holds of a guard ring, so `guard_ring_c` reports it through a command
+(`benches/ring_c.py`) that reads the netlist.
 
-The passive rows are compared at TT, 27 C and typical passives with hand
-values in `tests/test_passive_benches.py`. The array's hand value is 16 units
-of 1.5 fF/um2 and 40 aF/um from the kit's `cap_cmim` card (2.426 pF), plus at
-most 14 fF for the TopMetal1 sheet over Metal5 outside the plates, from the
-kit's interconnect stack. The extracted array gives 2.437 pF. The string's
-hand value is 260 ohm/sq over the card's widened width, 35 ohm um at each end
-of a segment, one 15 ohm contact at each head and the straps (31.49 kohm),
-and the extracted string gives 31.38 kohm.
-The mirror's ratio is held to nf_out / nf_ref within 1% on the extracted
-netlist and on the schematic, for the row's nMOS mirror and for a 1:2 pMOS
-mirror, and the ring's capacitance to the fringe of its Metal1 edges from
-the kit's interconnect file (38 aF/um) within 20%, in
-`tests/test_hand_values.py`.
+Each figure is compared at TT and 27 C with a hand calculation or a second
+simulation in pytest.
+
+| row | compared with | test |
+|---|---|---|
+| `rfnmos_ft` | h21 and gm / Cgg from Y-parameters of two AC runs | `tests/test_crosscheck.py` |
+| `cascode_mag` | scikit-rf's maximum available or stable gain from the same Y-parameters | `tests/test_crosscheck.py` |
+| `mirror_ratio` | nf_out / nf_ref within 1%, on the extracted netlist and the schematic, for this mirror and a 1:2 pMOS mirror | `tests/test_hand_values.py` |
+| `cmim_c` | 16 units of 1.5 fF/um2 and 40 aF/um from the kit's `cap_cmim` card (2.426 pF), plus at most 14 fF of TopMetal1 over Metal5 outside the plates from the interconnect file; the extracted array gives 2.437 pF | `tests/test_passive_benches.py` |
+| `rppd_r` | 260 ohm/sq over the card's widened width, 35 ohm um at each end of a segment, one 15 ohm contact at each head and the straps (31.49 kohm); the extracted string gives 31.38 kohm | `tests/test_passive_benches.py` |
+| `guard_ring_c` | the Metal1 fringe of the ring's 246 um of edges, 38 aF/um from the interconnect file, within 20% | `tests/test_hand_values.py` |
+| `shield_line_c` | no extracted value; the model view's inductance per length is compared with Hammerstad and Jensen's line | `tests/test_shield_line.py` |
 
 `signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
 specification. The limits copy is never edited, and rows leave the pending
@@ -212,9 +230,9 @@ list only when their part is signed off.
 
 ## Own checks
 
-Two checks of our own judge what the kit's DRC and LVS do not. Each reads any
-GDS and top cell, prints one line for each violation with its place in um, and
-ends with a line that gives the verdict.
+Two checks of our own judge what `signoff` does not. Each reads any GDS and
+top cell, prints one line for each violation with its place in um, and ends
+with a line that gives the verdict.
 
 ```
 python3 -m guardtile.rules.rings GDS TOP [--device PATTERN ...] [--net VSS]
@@ -233,28 +251,43 @@ error. The ring's net is traced with KLayout's LayoutToNetlist from the ptap
 through contacts and every metal and via, and it carries the labels found on
 each metal's drawing, pin and text layers.
 
-The kit's deck has LU.b too, but it passes an N+ area when any part of it lies
-within 20 um of a tie, so a long strip with only its near end in reach passes
-there. `latchup` asks it of every part. It grows the ties by a Minkowski sum
-with a 64-sided polygon just inside the limit, so every part past the limit is
-left over, and finds the farthest point of each leftover piece by a branch and
-bound search on exact distances to the tie edges. Distances are resolved to
-1 nm, and a part more than 0.5 nm past the limit fails. The last line gives
-the worst piece.
+The kit's DRC deck, which `signoff` runs, has LU.b too, but it passes an N+
+area when any part of it lies within 20 um of a tie. A 60 um N+ strip with a
+tie 1 um from one end passed it with no marker, so `latchup` stands in and
+asks it of every part (the `tool:` row `guardtile:tool:lu_b`). It grows the
+ties by a Minkowski sum with a 64-sided polygon just inside the limit, so
+every part past the limit is left over, and finds the farthest point of each
+leftover piece by a branch and bound search on exact distances to the tie
+edges. Distances are resolved to 1 nm, and a part more than 0.5 nm past the
+limit fails. The last line gives the worst piece. The spacing rules beside
+wide metal (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are in the same deck and run
+in every `signoff` DRC, so they have no check of ours.
 
 | exit code | meaning |
 |---|---|
 | 0 | pass, also for a cell with nothing to judge, which the verdict line says |
-| 1 | at least one violation |
-| 2 | cannot judge: a missing or garbled GDS, a missing top cell, no label of the tie net, or no shape at all on a layer that the tie needs (pSD, Cont, and Metal1 for `rings`) where there is something to judge |
+| 1 | at least one violation, including devices or N+ in a cell with no tie at all |
+| 2 | cannot judge: a missing or garbled GDS, a missing top cell, or no label of the tie net |
 | 3 | the check crashed |
 
 `make rules`, which `make test` runs after the build, judges every cell of
 `guardtile/cellset.py` in `build/gds` with both checks, `rings` with `--net B`
-because every primitive labels its own ring B. It prints one line for each
-cell and check and fails when any check fails or a GDS is missing. Both checks
-take about 0.01 s on each cell of the set, and `make bench` times them on a
-64-finger cascode (`rules_cascode_64x2_s`, 0.05 s on one core).
+because every device primitive labels its own ring B. It prints one line for
+each cell and check and fails when any check fails or a GDS is missing. On
+commit d219a95 both checks took 0.10 s over the 28 cells, and 0.01 s on the
+slowest cell (`cascode_16x2`). `make bench` times them on a 64-finger
+cascode (`rules_cascode_64x2_s`).
+
+## Faults
+
+Two faults of the specification are planted in `signoff/cells.toml` now,
+each a deliberate test bug under `tests/faults/` that `signoff` applies to a
+copy of the project.
+
+| fault | patch | must fail |
+|---|---|---|
+| `cut_ring_space` | the bulk ring of every finger device moves to 0.1 um from what it guards | `drc` (M1.b) |
+| `deleted_ring` | every finger device loses its bulk ring and labels B on a bare Metal1 pad | `make rules`, which prints the unguarded devices |
 
 ## Layout of the repository
 
@@ -269,10 +302,9 @@ take about 0.01 s on each cell of the set, and `make bench` times them on a
 | `guardtile/extracted.py` | reads the netlists that `signoff extract` writes |
 | `guardtile/cellset.py` | the cells that `make` builds |
 | `guardtile/rules/` | the own checks `rings` and `latchup`, and the driver that `make rules` runs |
-| `benches/` | ngspice decks that `signoff` runs on the extracted cells |
 | `benches/` | ngspice decks and commands that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |
-| `tests/` | pytest suites, with the layouts that they draw in `tests/cases/` |
+| `tests/` | pytest suites, the layouts and stack files that they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the CI stage times |
 
 `make bench` times the generators on one core: a 64-finger cascode and the
