@@ -347,9 +347,9 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        schematic with no device, which a guard ring and a shield line never
        hold, and its extraction refuses a cell whose two ports are one net,
        which a line with a port at each end always is. The kit's ``ptap1``
-       and ``ntap1`` count as wires, and a metal resistor marker extracts as
-       an ideal resistor, so neither gives such a cell a device that
-       ``signoff`` accepts.
+       and ``ntap1`` count as wires. A metal resistor marker extracts as an
+       ideal resistor in Magic's tech file, which ``signoff`` fails, so that
+       route was not tried.
      - medium
      - The rings and lines stay in ``signoff/cells.toml``, so DRC judges
        them, with ``tool:`` rows for their LVS, the lines' extraction and

@@ -170,10 +170,11 @@ begin with `tool:`).
 The cell set is not signed off, because `signoff` cannot judge two of its
 primitives whole. Its LVS refuses a schematic that holds no device ("the
 schematic holds no device"), which a guard ring and a shield line never hold,
-and it will not extract a cell whose two ports are one net ("the ports A and
-B are shorted"), which a line with a port at each end always is. The kit's
-`ptap1` and `ntap1` count as wires there, and a metal resistor marker extracts
-as an ideal resistor, which it refuses too. Every guard ring and shield line
+and it will not extract a cell whose two ports are one net ("the ports A and B
+are shorted"), which a line with a port at each end always is. The kit's
+`ptap1` and `ntap1` count as wires there. A metal resistor marker would give a
+line a device, but Magic's tech file extracts it as an ideal resistor, which
+`signoff` fails, so that route was not tried. Every guard ring and shield line
 of the set passes DRC, and the guard rings pass extraction. Until `signoff`
 can serve them, `tests/test_guard_ring.py` holds every ring of the set as one
 closed piece of Activ and of Metal1, contacted on every side with RING
