@@ -33,7 +33,7 @@ test: deps
 
 # pytest exits 5 when it collects nothing, which here means the suite was lost
 pytest:
-	@$(PYTHON) -m pytest -q -p no:cacheprovider tests; status=$$?; \
+	@$(PYTHON) -m pytest -q -rx -p no:cacheprovider tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test"; exit 1; fi; exit $$status
 
 signoff-cells:

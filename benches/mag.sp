@@ -1,4 +1,4 @@
-Maximum available gain of cascode_16x2 at 3.5 mA and 24 GHz
+Maximum available gain and feedback capacitance of cascode_16x2 at 3.5 mA and 24 GHz
 
 Xdut d g1 g2 0 0 cascode_16x2
 
@@ -40,6 +40,11 @@ else
   let mag_db = 10 * log10(msg * (k_factor - sqrt(k_factor^2 - 1)))
 end
 print k_factor mag_db
+
+* feedback capacitance from the output to the input gate, which the cascode
+* exists to keep small: -Im(Y12) / (2 pi f), in fF
+let cfb_ff = -1e15 * imag(Y_1_2) / (2 * pi * 24e9)
+print cfb_ff
 .endc
 
 .end

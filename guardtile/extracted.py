@@ -1,4 +1,4 @@
-"""Reads one subcircuit of a netlist that `signoff extract` writes, and sums its capacitance on a net.
+"""Reads one subcircuit of a netlist that `signoff extract` writes, and sums its capacitance on a net or between two.
 
 Only the element lines that Magic writes are accepted (subcircuit instances,
 resistors and capacitors, with a + continuation), so a line that we cannot
@@ -108,4 +108,21 @@ def capacitance(elements, net):
             found = True
     if not found:
         raise NetlistError(f"no capacitor joins {net} to another node")
+    return total
+
+
+def between(elements, first, second):
+    """Farads of the capacitors that join the two nets (with their pieces); none at all is an error."""
+    if on_net(first, second) or on_net(second, first):
+        raise NetlistError(f"{first} and {second} are one net")
+    total, found = 0.0, False
+    for item in elements:
+        if not item.name.upper().startswith("C"):
+            continue
+        a, b = item.nodes
+        if (on_net(a, first) and on_net(b, second)) or (on_net(a, second) and on_net(b, first)):
+            total += item.value
+            found = True
+    if not found:
+        raise NetlistError(f"no capacitor joins {first} to {second}")
     return total

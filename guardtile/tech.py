@@ -131,17 +131,25 @@ SLIT_LONGEST = 20000     # Slt.b
 SLIT_FREE_WIDTH = 30000  # Slt.c, the widest metal without a slit
 SLIT_BRIDGE = 2000       # metal between slits in a row, narrow enough that Slt.c sees no plate across it
 
-# maximum DC currents for 11 years at 105 C (SG13G2 process specification, 2.15)
-IMAX_CONT_MA = 0.3       # JMAXCNT, per contact
-IMAX_VIA1_MA = 0.4       # JMAXVIA1, per via
-IMAX_M2_NARROW_MA = 0.6  # IMAXM2, for a Metal2 line 0.2 to 0.3 um wide
-JMAX_M2_MA_UM = 2.0      # JMAXM2, for a Metal2 line wider than 0.3 um
+# Maximum DC currents. The SG13G2 process specification (section 2.15,
+# Maximum Current Densities) gives them for 11 years at 105 C and no rule for
+# another temperature, while the LNA's specification runs to 125 C. The wiring
+# is rated at 125 C with an assumed factor: by Black's equation, with a
+# current exponent of 2 and an activation energy of 0.9 eV, the current that
+# lasts 11 years at 125 C is exp(-(0.9 eV / 2 k) (1/378.15 K - 1/398.15 K)) =
+# 0.50 of the current that lasts 11 years at 105 C (0.58 with 0.7 eV).
+HOT_FACTOR = 0.5
+HOT_TEMP_C = 125
+IMAX_CONT_MA = HOT_FACTOR * 0.3       # JMAXCNT, per contact
+IMAX_VIA1_MA = HOT_FACTOR * 0.4       # JMAXVIA1, per via
+IMAX_M2_NARROW_MA = HOT_FACTOR * 0.6  # IMAXM2, for a Metal2 line 0.2 to 0.3 um wide
+JMAX_M2_MA_UM = HOT_FACTOR * 2.0      # JMAXM2, for a Metal2 line wider than 0.3 um
 M2_NARROW = 300
 
-
-IMAX_M1_NARROW_MA = 0.36 # IMAXM1, for a Metal1 line 0.16 to 0.36 um wide
-JMAX_M1_MA_UM = 1.0      # JMAXM1, for a Metal1 line wider than 0.36 um
+IMAX_M1_NARROW_MA = HOT_FACTOR * 0.36 # IMAXM1, for a Metal1 line 0.16 to 0.36 um wide
+JMAX_M1_MA_UM = HOT_FACTOR * 1.0      # JMAXM1, for a Metal1 line wider than 0.36 um
 M1_NARROW = 360
+RATING = f"for 11 years at {HOT_TEMP_C} C, taken as {HOT_FACTOR:g} of the process specification's limits at 105 C"
 
 
 def metal1_capacity_ma(width_nm):

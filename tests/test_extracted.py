@@ -105,3 +105,25 @@ def test_command_fails_without_a_figure(netlist, cell, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert message in result.stderr
+
+
+def test_capacitance_between_two_nets_counts_their_pieces():
+    _, elements = extracted.read(CASES / "extracted_coupling.spice", "core")
+    # G1x is another net, whose name only begins with G1
+    assert extracted.between(elements, "D", "G1") == pytest.approx(0.25e-15)
+
+
+def test_capacitance_between_two_nets_in_both_orders():
+    _, elements = extracted.read(CASES / "extracted_coupling.spice", "core")
+    assert extracted.between(elements, "G1", "D") == extracted.between(elements, "D", "G1")
+    assert extracted.between(elements, "G2", "D") == pytest.approx(3.0e-15)
+
+
+@pytest.mark.parametrize("cell, first, second, message", [
+    ("bare", "D", "G1", "no capacitor joins D to G1"),
+    ("core", "D", "D", "one net"),
+])
+def test_capacitance_between_fails_without_a_capacitor(cell, first, second, message):
+    _, elements = extracted.read(CASES / "extracted_coupling.spice", cell)
+    with pytest.raises(extracted.NetlistError, match=message):
+        extracted.between(elements, first, second)

@@ -192,23 +192,25 @@ def test_nmos_is_outside_nwell_and_psd():
     assert (strip & region(cell, "pSD")).is_empty()
 
 
+# The ratings hold for 11 years at 125 C: half the process specification's limits at 105 C.
 @pytest.mark.parametrize("cell, rating_ma", [
-    # Metal2 stripes of 0.6 mA feed two fingers, 0.3 mA each, and four fingers are the output's
-    (mirror(polarity="n", nf_ref=1, nf_out=4, wf=2.0), 4 * 0.3),
-    # a two-finger reference island feeds its fingers through one Metal1 strap of 0.36 mA
-    (mirror(polarity="n", nf_ref=2, nf_out=4, wf=2.0), 4 * 0.18),
-    # one contact of 0.3 mA per island feeds two fingers
-    (mirror(polarity="p", nf_ref=2, nf_out=4, wf=0.5), 4 * 0.15),
-    # two reference islands share the Metal1 bar of the gate, 0.36 mA over four fingers
-    (mirror(polarity="n", nf_ref=4, nf_out=8, wf=2.0), 8 * 0.09),
+    # Metal2 stripes of 0.3 mA feed two fingers, 0.15 mA each, and four fingers are the output's
+    (mirror(polarity="n", nf_ref=1, nf_out=4, wf=2.0), 4 * 0.15),
+    # a two-finger reference island feeds its fingers through one Metal1 strap of 0.18 mA
+    (mirror(polarity="n", nf_ref=2, nf_out=4, wf=2.0), 4 * 0.09),
+    # one contact of 0.15 mA per island feeds two fingers
+    (mirror(polarity="p", nf_ref=2, nf_out=4, wf=0.5), 4 * 0.075),
+    # two reference islands share the Metal1 bar of the gate, 0.18 mA over four fingers
+    (mirror(polarity="n", nf_ref=4, nf_out=8, wf=2.0), 8 * 0.045),
 ])
 def test_current_rating(cell, rating_ma):
     assert cell.params["imax_ma"] == pytest.approx(rating_ma)
     first = cell.subckt.text().splitlines()[0]
-    assert first == f"* wiring carries at most {rating_ma:.3g} mA of output current within the kit's limits for 11 years at 105 C"
+    assert first == (f"* wiring carries at most {rating_ma:.3g} mA of output current for 11 years at 125 C, "
+                     "taken as 0.5 of the process specification's limits at 105 C")
 
 
-@pytest.mark.parametrize("width_nm, capacity_ma", [(160, 0.36), (360, 0.36), (365, 0.365), (1000, 1.0)])
+@pytest.mark.parametrize("width_nm, capacity_ma", [(160, 0.18), (360, 0.18), (365, 0.1825), (1000, 0.5)])
 def test_metal1_capacity_either_side_of_the_narrow_limit(width_nm, capacity_ma):
     assert tech.metal1_capacity_ma(width_nm) == pytest.approx(capacity_ma)
 

@@ -18,6 +18,7 @@ BAD = [
     (cascode, dict(nf=2, wf=2.0, kit="nokit"), r"kit = 'nokit'"),
     (cascode, dict(nf=2, wf=2.0, wf2=3.0), r"wf2 = 3.0 um differs .*stepped diffusion is not drawn yet"),
     (cascode, dict(nf=2, wf=2.0, l=0.125), r"l = 0.125 um is below"),
+    (cascode, dict(nf=2, wf=0.985), r"no room for a drain column above the source rail; the least is 0.99 um"),
 ]
 
 

@@ -5,6 +5,9 @@ from guardtile.cell import Cell
 from guardtile.netlist import um
 from guardtile.primitives import fingers, params
 
+# Metal2 stripe over each source and drain island; at the least finger pitch it still keeps the wide Metal2 space
+STRIPE2 = 600
+
 
 def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0.13,
             name: str | None = None, kit: str = tech.KIT) -> Cell:
@@ -27,8 +30,9 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
         pair = [fingers.Finger("G1", bottom=0, top="high"), fingers.Finger("G2", bottom=1, top="low")]
         gates += pair if k % 2 == 0 else pair[::-1]
     bare = fingers.bare_island_width(length)
+    # G2 shields the input gates from the drain, and the Metal2 stripes are wide enough for 0.15 mA/um at 125 C
     boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S", nf,
-                                     bare_width=bare)
+                                     bare_width=bare, shield="G2", stripe2=STRIPE2)
     fingers.finish(cell, boxes, current_ma)
 
     device = dict(w=um(width), l=um(length), ng=1, rfmode=1)

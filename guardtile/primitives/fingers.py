@@ -22,6 +22,12 @@ CONNECTOR = 280
 RING_MARGIN = 300
 BUS_GAP = 300
 BUS_MIN = 1000
+# the widest bus, which keeps the strip within 20 um of its guard ring above and below (LU.b)
+BUS_MAX = 10000
+# With a shield, the source rail lies one Metal1 space (M1.b) above the strip's bottom edge, so two
+# spaces from the gate bar in row 0, and the drain columns start a further space above the rail.
+RAIL_OFF = tech.M1_SPACE
+RAIL_LIFT = RAIL_OFF + tech.M1_WIDTH + tech.M1_SPACE
 
 
 @dataclass
@@ -45,6 +51,16 @@ def head_overhang(length):
 def bare_island_width(length):
     """A middle island wide enough for a gate to pass its neighbour's head."""
     return tech.snap_up(head_overhang(length) + tech.GAT_SPACE)
+
+
+def shield_width_min():
+    """The least finger width whose drain column, lifted above the source rail of a shielded strip, is a whole column."""
+    return params.DRAWN_W_MIN + RAIL_LIFT
+
+
+def column_capacity_ma(contacts, vias, stripe2):
+    """The current one island's column carries: the least of its contacts, its vias and its Metal2 stripe."""
+    return min(contacts * tech.IMAX_CONT_MA, vias * tech.IMAX_VIA1_MA, tech.metal2_capacity_ma(stripe2))
 
 
 def contact_center(span, first, last):
@@ -89,7 +105,7 @@ def bar(y0, y1):
 
 
 def draw(cell, islands, gates, width, length, connectors, drain_net, source_net, paths,
-         tied=None, bare_width=None, strapped=None):
+         tied=None, bare_width=None, strapped=None, shield=None, stripe2=STRIPE):
     """Draws the strip and its wiring into cell, with the diffusion from y = 0 to width.
 
     gates: one Finger per gate. paths: the parallel drain-to-source paths,
@@ -98,8 +114,14 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     the nearest island of that net (their top heads are low, their bottom
     heads in row 1). strapped: island net -> gate net, for drain islands
     joined on Metal1 to that gate's bar in row 0 (a diode connection), with
-    no Via1 or Metal2. Returns the port boxes by net and the largest drain
-    current in mA that the wiring carries within the kit's current limits.
+    no Via1 or Metal2. shield: a gate net at AC ground whose gates have their
+    top heads in the low row; its bar there widens into a Metal1 plate under
+    the drain bus, a Metal1 rail on the source runs along the strip near its
+    bottom edge, and the drain columns start a space above the rail, so no
+    drain metal faces a gate that passes under the bus or the bar in row 0.
+    stripe2: the width of the Metal2 stripes. Returns the port boxes by net
+    and the largest drain current in mA that the wiring carries within the
+    current limits of tech at the specification's top temperature.
     """
     tied = tied or {}
     strapped = strapped or {}
@@ -113,6 +135,10 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
 
     # source and drain columns
     edge = tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP
+    lift = RAIL_LIFT if shield is not None else 0
+    if shield is not None and width < shield_width_min():
+        raise ValueError(f"{cell.name}: a {width / 1000} um finger leaves no room for a drain column "
+                         f"above the source rail; the least is {shield_width_min() / 1000} um")
     stripes = {}
     straps = {}
     strap_fingers = {}
@@ -122,9 +148,10 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
             continue
         center = contact_center(span, index == 0, index == len(island_spans) - 1)
         x0 = center - tech.CONT_SIZE // 2
-        contacts = cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE,
-                                x0, tech.CONT_ACTIV_ENCLOSE, x0 + tech.CONT_SIZE, width - tech.CONT_ACTIV_ENCLOSE)
-        cell.box("Metal1", center - STRIPE // 2, edge, center + STRIPE // 2, width - edge)
+        low = edge + (lift if span.net == drain_net else 0)
+        contacts = cell.cut_row("Cont", tech.CONT_SIZE, tech.CONT_SPACE, x0, low + tech.M1_ENDCAP,
+                                x0 + tech.CONT_SIZE, width - tech.CONT_ACTIV_ENCLOSE)
+        cell.box("Metal1", center - STRIPE // 2, low, center + STRIPE // 2, width - edge)
         driven = sum(1 for g in (index - 1, index) if 0 <= g < len(gates) and gates[g].net not in tied)
         if span.net in strapped:
             straps[index] = center
@@ -133,11 +160,11 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
             capacity = min(contacts * tech.IMAX_CONT_MA, tech.metal1_capacity_ma(STRIPE))
         else:
             vias = cell.cut_row("Via1", tech.VIA1_SIZE, tech.VIA1_SPACE, center - tech.VIA1_SIZE // 2,
-                                edge + tech.VIA1_M1_ENDCAP, center + tech.VIA1_SIZE // 2,
+                                low + tech.VIA1_M1_ENDCAP, center + tech.VIA1_SIZE // 2,
                                 width - edge - tech.VIA1_M1_ENDCAP)
-            stripes[index] = [span.net, center, edge, width - edge]
+            stripes[index] = [span.net, center, low, width - edge]
             # Contacts and vias alternate along the Metal1 stripe, so it carries only local current.
-            capacity = min(contacts * tech.IMAX_CONT_MA, vias * tech.IMAX_VIA1_MA, tech.metal2_capacity_ma(STRIPE))
+            capacity = column_capacity_ma(contacts, vias, stripe2)
         if driven:
             finger_limits.append(capacity / driven)
 
@@ -146,9 +173,11 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
         if count:
             finger_limits.append(tech.metal1_capacity_ma(BAR) / count)
 
-    # buses wide enough for every finger at its limit
+    # buses wide enough for every finger at its limit, up to BUS_MAX, which then limits the rating
     current_ma = min(finger_limits) * paths
     needed = tech.snap_up(round(1000 * current_ma / tech.JMAX_M2_MA_UM))
+    if needed > BUS_MAX:
+        needed, current_ma = BUS_MAX, BUS_MAX / 1000 * tech.JMAX_M2_MA_UM
     rows = Rows(width, max(BUS_MIN, needed))
 
     # gate fingers and heads
@@ -188,6 +217,21 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
                 cell.box("Metal1", cx0, bands[1][0], cx1, bands[0][1])
                 ports.setdefault(net, (cx0, 0, cx1, width))
 
+    # a low row's bar widened into a plate up to the drain bus's top, over every gate that passes under the bus
+    if shield is not None:
+        low_fingers = [h[2] for h in heads[shield] if h[2].top == "low"]
+        if shield not in connectors or not low_fingers:
+            raise ValueError(f"{cell.name}: the shield {shield} has no bar in the low row")
+        plate_y0 = bar(*rows.top("low"))[0]
+        plate_y1 = rows.bus_y1
+        plate_x1 = sides["right"][1] if connectors[shield] in ("right", "both") else inner_right
+        plate_x0 = sides["left"][0] if connectors[shield] in ("left", "both") else inner_left
+        cell.box("Metal1", plate_x0, plate_y0, plate_x1, plate_y1)
+        # and the source rail near the strip's bottom edge, between the drain columns and the bar in row 0
+        sources = [s[1] for s in stripes.values() if s[0] == source_net]
+        rail_y0 = edge + RAIL_OFF
+        cell.box("Metal1", min(sources) - STRIPE // 2, rail_y0, max(sources) + STRIPE // 2, rail_y0 + tech.M1_WIDTH)
+
     # diode straps down to the gate bar
     bottom0, _ = bar(*rows.bottom(0))
     for center in straps.values():
@@ -211,13 +255,13 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
 
     # Metal2 stripes and buses
     reach = -min(min(s[2] for s in stripes.values()), rows.bottom(max(g.bottom for g in gates))[0])
-    drain_x0 = min(s[1] for s in stripes.values() if s[0] == drain_net) - STRIPE // 2
+    drain_x0 = min(s[1] for s in stripes.values() if s[0] == drain_net) - stripe2 // 2
     ports[drain_net] = cell.box("Metal2", drain_x0, rows.bus_y0, sides["right"][1], rows.bus_y1)
     source_y1 = -reach - BUS_GAP
     source_y0 = source_y1 - rows.bus_width
     ports[source_net] = cell.box("Metal2", sides["left"][0], source_y0, sides["right"][1], source_y1)
     for net, center, y0, y1 in stripes.values():
-        x0, x1 = center - STRIPE // 2, center + STRIPE // 2
+        x0, x1 = center - stripe2 // 2, center + stripe2 // 2
         if net == drain_net:
             cell.box("Metal2", x0, y0, x1, rows.bus_y1)
         elif net == source_net:
@@ -237,8 +281,7 @@ def ring_box(cell, kind):
 def finish(cell, boxes, current_ma, kind="ptap", rated="drain current", metal2=("D", "S")):
     """Closes a finger device: the guard ring as B, every port labelled, the boundary and the current rating."""
     cell.params["imax_ma"] = round(current_ma, 4)
-    cell.subckt.comment = (f"wiring carries at most {current_ma:.3g} mA of {rated} "
-                           "within the kit's limits for 11 years at 105 C")
+    cell.subckt.comment = f"wiring carries at most {current_ma:.3g} mA of {rated} {tech.RATING}"
     ring = guard_ring.draw(cell, ring_box(cell, kind), guard_ring.WIDTH_MIN, kind, well_inside=kind == "ntap")
     boxes = dict(boxes, B=ring.port)
     for port in cell.subckt.ports:
