@@ -279,39 +279,64 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        1, 3, 24 and 60 GHz.
      - open, listed under ``guardtile:cell:spiral``, step 3
    * - S1
-     - The extracted ``cascode_16x2`` couples its drain to the input gate
-       through about 1.1 fF of wiring capacitance (the D to G1 capacitors of
-       ``signoff extract signoff/cells.toml cascode_16x2``). The core is then
-       only conditionally stable at 24 GHz: in ``signoff run
-       signoff/cells.toml`` (the CI run of commit 74a6c39) the ``mag`` bench
-       gives k from 0.69 at FF and -40 C to 1.04 at SS and 125 C, so at most
-       points its figure is the maximum stable gain (16.9 dB at TT and 27 C,
-       k = 0.78). The drain bus
-       already sits below the G1 heads, so no drain stripe crosses the G1
-       bar, and what is left comes from the drain's Metal2 near the G1 poly.
+     - The extracted ``cascode_16x2`` coupled its drain to the input gate
+       through 1.351 fF of wiring capacitance, four D to G1 capacitors of
+       0.338 fF in the netlist of ``signoff extract signoff/cells.toml
+       cascode_16x2`` on commit 65e8adc, where the drain's columns and bus
+       faced the input fingers that pass under the bus and under the
+       cascode gate's bar. The path bypasses the cascode: ``signoff run
+       signoff/cells.toml`` gave k from 0.69 at FF and -40 C to 1.04 at SS
+       and 125 C, so at eight of nine points ``cascode_mag`` reported the
+       maximum stable gain (16.9 dB at TT and 27 C, k = 0.78).
      - medium
-     - Raise the drain stripes to Metal3 over the diffusion, or shield them
-       with the G2 net, and let the LNA's matching networks carry the
-       stability margin meanwhile.
-     - The ``mag`` bench prints ``k_factor`` at every corner, and
-       ``tests/test_crosscheck.py`` compares it with scikit-rf.
-     - open, found in step 1
+     - Fixed on commit ca64db9. The cascode gate's bar in the low row widens
+       into a Metal1 plate up to the top of the drain bus, a Metal1 rail on
+       S runs along the strip's bottom edge, and the drain columns start one
+       space above the rail, so a cascode finger is at least 0.99 um wide.
+       The extracted D to G1 capacitance is 0.278 fF; G1's total rose from
+       14.75 to 22.08 fF and D's from 8.27 to 13.47 fF. A new row,
+       ``cascode_cfb``, bounds -Im(Y12) / (2 pi f) at 24 GHz. The repair's
+       aim of 0.3 fF for that whole figure is not met: the devices' own
+       gate-to-drain capacitance across the cascode adds 0.53 fF extracted
+       and 0.70 fF in the schematic at TT and 27 C, so the row's limit is
+       1.0 fF and the best figure is 0.729 fF at SS and -40 C (0.924 fF at
+       FF and 125 C). k stays under 1 at FF and -40 C (0.863), FF and 27 C
+       (0.950) and TT and -40 C (0.928).
+     - ``signoff run signoff/cells.toml`` on commit ca64db9 (the
+       ``cascode_cfb`` row at nine points, and k beside every gain in the
+       README); in ``tests/test_crosscheck.py``,
+       ``test_feedback_capacitance_of_the_cascode`` compares the bench's
+       figure with the extracted D to G1 capacitors plus a second AC run on
+       the extracted cell and the schematic,
+       ``test_drain_wiring_stays_off_the_input_gate`` holds the wiring at
+       0.3 fF, and ``test_whole_feedback_capacitance_within_0p3_ff`` keeps
+       the unmet 0.3 fF aim as a listed miss.
+     - covered; the whole-figure aim of 0.3 fF stays a listed miss
    * - S2
      - At the least finger pitch each island has one Metal2 stripe of
-       0.21 um, which the SG13G2 process specification (section 2.15) allows
-       0.6 mA for 11 years at 105 C. An inner island feeds two fingers, so a
-       finger may carry 0.3 mA, which is 0.15 mA/um for 2 um fingers and
-       0.075 mA/um for 4 um fingers. An 8 x 4 um input device biased at the
-       published 0.15 mA/um would exceed it by a factor of two, and the
-       specification runs to 125 C, where the limits are tighter still.
+       0.21 um, which the SG13G2 process specification (section 2.15,
+       Maximum Current Densities) allows 0.6 mA for 11 years at 105 C. An
+       inner island feeds two fingers, so a finger could carry 0.3 mA. The
+       specification runs to 125 C, and the process specification gives no
+       rule for another temperature.
      - medium
-     - Each finger device computes its rating from its drawn contacts, vias
-       and stripes, sizes its buses to carry it, and writes it in the first
-       line of its subcircuit. The sizing script must keep the bias under
-       the rating, or the strip must stack Metal3 on its stripes.
-     - ``tests/test_layout.py`` checks the rating against hand values
-       (16 x 2 um: 4.8 mA) and that every bus carries it.
-     - partly covered. The sizing limit is open, step 4.
+     - Fixed on commit ca64db9. The wiring is rated at 125 C with an assumed
+       factor of 0.5 of the 105 C limits (Black's equation, current exponent
+       2, activation energy 0.9 eV; 0.58 with 0.7 eV), stated in the README
+       and in the comment that heads every finger device's subcircuit. Each
+       column is rated by the least of its contacts, vias and Metal2 stripe,
+       and a bus is at most 10 um wide (LU.b). A finger at the least pitch
+       now carries 0.15 mA (0.075 mA/um at 2 um, half the published
+       J_OPT): ``rfnmos_16x2`` 2.4 mA, ``cascode_16x2`` 4.8 mA with 0.6 um
+       drain stripes, the 1:4 mirror 0.6 mA. The fT bench (4.8 mA in
+       ``rfnmos_16x2``) and the mirror bench (0.8 mA) run above these
+       ratings, which does not change their figures but shows that the
+       input device must be sized for its current at 125 C.
+     - ``tests/test_layout.py`` and ``tests/test_mirror.py`` check the
+       ratings against hand values, a bus just too narrow and a stripe just
+       past the narrow-line limit, and the least-of-three pick with unequal
+       limits in both orders, in ``make test`` on commit ca64db9.
+     - covered for the wiring; the sizing limit stays open, step 4
    * - S3
      - The schematic and the extracted netlist rest on different forms of
        the kit's model. Our subcircuits leave ``pre_layout`` at its default
