@@ -111,16 +111,19 @@ def capacitance(elements, net):
     return total
 
 
+def joins(nodes, first, second):
+    """Whether a two-node element lies between the two nets (with their pieces), in either order."""
+    a, b = nodes
+    return (on_net(a, first) and on_net(b, second)) or (on_net(a, second) and on_net(b, first))
+
+
 def between(elements, first, second):
     """Farads of the capacitors that join the two nets (with their pieces); none at all is an error."""
     if on_net(first, second) or on_net(second, first):
         raise NetlistError(f"{first} and {second} are one net")
     total, found = 0.0, False
     for item in elements:
-        if not item.name.upper().startswith("C"):
-            continue
-        a, b = item.nodes
-        if (on_net(a, first) and on_net(b, second)) or (on_net(a, second) and on_net(b, first)):
+        if item.name.upper().startswith("C") and joins(item.nodes, first, second):
             total += item.value
             found = True
     if not found:

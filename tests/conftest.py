@@ -1,4 +1,5 @@
-"""Fixtures shared by the tests that simulate the cells: their schematics, and their netlists as signoff extracts them."""
+"""Fixtures shared by the tests: the refusal of bad parameters, and for the tests that simulate the cells their
+schematics and their netlists as signoff extracts them."""
 
 import subprocess
 from pathlib import Path
@@ -38,5 +39,17 @@ def write_schematics(tmp_path_factory):
             paths[cell.name] = folder / f"{cell.name}.spice"
             cell.write_spice(paths[cell.name])
         return paths
+
+    return run
+
+
+@pytest.fixture
+def refuses(tmp_path):
+    """Returns a function that builds entries into an empty folder, expects a ValueError matching message, and
+    checks that nothing was written, not even the good entries before the bad one."""
+    def run(entries, message):
+        with pytest.raises(ValueError, match=message):
+            build.build(tmp_path, entries)
+        assert list(tmp_path.iterdir()) == []
 
     return run

@@ -153,10 +153,7 @@ def without_drain_to_gate_capacitors(cell_file, folder):
     kept = []
     for line in netlists.logical_lines(Path(cell_file).read_text()):
         words = line.split()
-        nodes = words[1:3]
-        joins = (words[0][0].upper() == "C" and len(words) == 4
-                 and {"D", "G1"} == {net for net in ("D", "G1") for node in nodes if netlists.on_net(node, net)})
-        if not joins:
+        if not (words[0][0].upper() == "C" and len(words) == 4 and netlists.joins(words[1:3], "D", "G1")):
             kept.append(line)
     path = Path(folder) / "without_drain_to_gate.spice"
     path.write_text("\n".join(kept) + "\n")

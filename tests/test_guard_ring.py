@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from guardtile import build, cellset, tech
+from guardtile import cellset, tech
 from guardtile.primitives import guard_ring as ring_module
 from guardtile.primitives.guard_ring import guard_ring
 from guardtile.primitives.mirror import mirror
@@ -145,11 +145,8 @@ BAD = [
 
 
 @pytest.mark.parametrize("arguments, message", BAD)
-def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, arguments, message):
-    entries = [(guard_ring, dict(box=(0.0, 0.0, 10.0, 10.0))), (guard_ring, arguments)]
-    with pytest.raises(ValueError, match=message):
-        build.build(tmp_path, entries)
-    assert list(tmp_path.iterdir()) == []
+def test_bad_parameter_names_itself_and_writes_nothing(refuses, arguments, message):
+    refuses([(guard_ring, dict(box=(0.0, 0.0, 10.0, 10.0))), (guard_ring, arguments)], message)
 
 
 def test_limits_just_inside_draw():

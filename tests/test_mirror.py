@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from guardtile import build, tech
+from guardtile import tech
 from guardtile.primitives import mirror as mirror_module
 from guardtile.primitives.mirror import mirror
 
@@ -231,11 +231,8 @@ BAD = [
 
 
 @pytest.mark.parametrize("arguments, message", BAD)
-def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, arguments, message):
-    entries = [(mirror, dict(nf_ref=1, nf_out=2)), (mirror, arguments)]
-    with pytest.raises(ValueError, match=message):
-        build.build(tmp_path, entries)
-    assert list(tmp_path.iterdir()) == []
+def test_bad_parameter_names_itself_and_writes_nothing(refuses, arguments, message):
+    refuses([(mirror, dict(nf_ref=1, nf_out=2)), (mirror, arguments)], message)
 
 
 def test_limits_just_inside_draw():

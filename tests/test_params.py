@@ -18,16 +18,13 @@ BAD = [
     (cascode, dict(nf=2, wf=2.0, kit="nokit"), r"kit = 'nokit'"),
     (cascode, dict(nf=2, wf=2.0, wf2=3.0), r"wf2 = 3.0 um differs .*stepped diffusion is not drawn yet"),
     (cascode, dict(nf=2, wf=2.0, l=0.125), r"l = 0.125 um is below"),
-    (cascode, dict(nf=2, wf=0.985), r"no room for a drain column above the source rail; the least is 0.99 um"),
+    (cascode, dict(nf=2, wf=0.985), r"wf = 0.985 um is below 0.99 um: the drain column starts above the source rail"),
 ]
 
 
 @pytest.mark.parametrize("primitive, arguments, message", BAD)
-def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, primitive, arguments, message):
-    entries = [(rfnmos, dict(nf=1, wf=1.0)), (primitive, arguments)]
-    with pytest.raises(ValueError, match=message):
-        build.build(tmp_path, entries)
-    assert list(tmp_path.iterdir()) == []
+def test_bad_parameter_names_itself_and_writes_nothing(refuses, primitive, arguments, message):
+    refuses([(rfnmos, dict(nf=1, wf=1.0)), (primitive, arguments)], message)
 
 
 def test_limits_just_inside_draw():

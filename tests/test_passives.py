@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from guardtile import build, tech
+from guardtile import tech
 from guardtile.primitives.cmim_array import cmim_array
 from guardtile.primitives.rppd_string import HEAD, rppd_string
 
@@ -191,11 +191,8 @@ BAD = [
 
 
 @pytest.mark.parametrize("primitive, arguments, message", BAD)
-def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, primitive, arguments, message):
-    entries = [(rppd_string, dict(segments=1)), (primitive, arguments)]
-    with pytest.raises(ValueError, match=message):
-        build.build(tmp_path, entries)
-    assert list(tmp_path.iterdir()) == []
+def test_bad_parameter_names_itself_and_writes_nothing(refuses, primitive, arguments, message):
+    refuses([(rppd_string, dict(segments=1)), (primitive, arguments)], message)
 
 
 def test_limits_just_inside_draw():

@@ -35,11 +35,8 @@ BAD = [
 
 
 @pytest.mark.parametrize("arguments, message", BAD)
-def test_bad_parameter_names_itself_and_writes_nothing(tmp_path, arguments, message):
-    entries = [(rfnmos, dict(nf=1, wf=1.0)), (shield_line, arguments)]
-    with pytest.raises(ValueError, match=message):
-        build.build(tmp_path, entries)
-    assert list(tmp_path.iterdir()) == []
+def test_bad_parameter_names_itself_and_writes_nothing(refuses, arguments, message):
+    refuses([(rfnmos, dict(nf=1, wf=1.0)), (shield_line, arguments)], message)
 
 
 @pytest.mark.parametrize("arguments", [

@@ -16,6 +16,9 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
     width = params.finger_width("wf", wf)
     if wf2 is not None and params.finger_width("wf2", wf2) != width:
         raise ValueError(f"wf2 = {wf2} um differs from wf = {wf} um: the stepped diffusion is not drawn yet")
+    if width < fingers.shield_width_min():
+        raise ValueError(f"wf = {wf} um is below {fingers.shield_width_min() / 1000} um: the drain column "
+                         "starts above the source rail of the shield and must hold a contact")
     length = params.gate_length(l)
     if name is None:
         name = f"cascode_{nf}x{params.size_name(wf)}"

@@ -54,7 +54,8 @@ def bare_island_width(length):
 
 
 def shield_width_min():
-    """The least finger width whose drain column, lifted above the source rail of a shielded strip, is a whole column."""
+    """The least finger width whose drain column, lifted above the source rail of a shielded strip, is a whole
+    column; a primitive that draws a shield refuses a narrower finger."""
     return params.DRAWN_W_MIN + RAIL_LIFT
 
 
@@ -136,9 +137,6 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
     # source and drain columns
     edge = tech.CONT_ACTIV_ENCLOSE - tech.M1_ENDCAP
     lift = RAIL_LIFT if shield is not None else 0
-    if shield is not None and width < shield_width_min():
-        raise ValueError(f"{cell.name}: a {width / 1000} um finger leaves no room for a drain column "
-                         f"above the source rail; the least is {shield_width_min() / 1000} um")
     stripes = {}
     straps = {}
     strap_fingers = {}
@@ -219,7 +217,7 @@ def draw(cell, islands, gates, width, length, connectors, drain_net, source_net,
 
     # a low row's bar widened into a plate up to the drain bus's top, over every gate that passes under the bus
     if shield is not None:
-        low_fingers = [h[2] for h in heads[shield] if h[2].top == "low"]
+        low_fingers = [h[2] for h in heads.get(shield, []) if h[2].top == "low"]
         if shield not in connectors or not low_fingers:
             raise ValueError(f"{cell.name}: the shield {shield} has no bar in the low row")
         plate_y0 = bar(*rows.top("low"))[0]

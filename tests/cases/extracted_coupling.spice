@@ -1,5 +1,5 @@
 * Hand-written: a cascode core in the form that signoff extract writes, with its drain split into pieces
-* core, extracted by Magic
+* core, written by hand in the form of a cell that Magic extracted
 .subckt core D G1 G2 S B
 Cw0 D__label0xn0 G1__label4xn16 0.2f
 Cw1 G1 D__label0xn2 0.05f
