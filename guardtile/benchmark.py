@@ -1,10 +1,11 @@
-"""Times a 64-finger cascode, the whole cell set written to disk, and both own checks on the cascode."""
+"""Times a 64-finger cascode, a 3-turn spiral, the whole cell set written to disk, and rings and latchup on the cascode."""
 
 import tempfile
 import time
 
 from guardtile import build
 from guardtile.primitives.cascode import cascode
+from guardtile.primitives.spiral import spiral
 from guardtile.rules import latchup, rings
 
 
@@ -26,12 +27,15 @@ def judge_both(path, name):
 def main():
     with tempfile.TemporaryDirectory() as folder:
         cascode_s = best_of(lambda: cascode(nf=64, wf=2.0).write_gds(f"{folder}/cascode_64x2.gds"))
+        spiral_s = best_of(lambda: spiral(w=6.0, s=2.0, d=60.0, turns=3).write_gds(f"{folder}/spiral_3t.gds"))
         set_s = best_of(lambda: build.build(folder))
         rules_s = best_of(lambda: judge_both(f"{folder}/cascode_64x2.gds", "cascode_64x2"))
     print(f"cascode_64x2_s = {cascode_s:.4f}")
+    print(f"spiral_3t_s = {spiral_s:.4f}")
     print(f"cell_set_s = {set_s:.4f}")
     print(f"rules_cascode_64x2_s = {rules_s:.4f}")
-    goals = (("cascode_64x2", cascode_s, 1.0), ("cell set", set_s, 10.0), ("rules on cascode_64x2", rules_s, 10.0))
+    goals = (("cascode_64x2", cascode_s, 1.0), ("spiral_3t", spiral_s, 1.0), ("cell set", set_s, 10.0),
+             ("rules on cascode_64x2", rules_s, 10.0))
     failed = [name for name, value, goal in goals if value >= goal]
     if failed:
         raise SystemExit(f"over the goal: {', '.join(failed)}")

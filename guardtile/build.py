@@ -1,10 +1,10 @@
-"""Writes the GDS and the SPICE subcircuit of every cell in the set: python -m guardtile.build [OUT]."""
+"""Writes the GDS and the SPICE subcircuit of every cell in the set, and the spiral model: python -m guardtile.build [OUT]."""
 
 import sys
 import time
 from pathlib import Path
 
-from guardtile import cellset
+from guardtile import cellset, spiral
 
 
 def build(out, entries=None):
@@ -12,6 +12,7 @@ def build(out, entries=None):
     out = Path(out)
     entries = cellset.CELLS if entries is None else entries
     drawn = [primitive(**arguments) for primitive, arguments in entries]
+    library = spiral.library_text(spiral.Technology.read())
     names = [cell.name for cell in drawn]
     if len(set(names)) != len(names):
         raise ValueError(f"two cells of the set share a name: {sorted(names)}")
@@ -20,6 +21,8 @@ def build(out, entries=None):
         cell.write_spice(out / "netlist" / f"{cell.name}.spice")
         if cell.model is not None:
             cell.write_model(out / "model" / f"{cell.name}.spice")
+    (out / "model").mkdir(parents=True, exist_ok=True)
+    (out / "model" / "inductor2.lib").write_text(library)
     return names
 
 

@@ -56,6 +56,24 @@ class Cell:
         self.top.shapes(self.layer(layer)).insert(kdb.Box(x0, y0, x1, y1))
         return (x0, y0, x1, y1)
 
+    def polygon(self, layer, points):
+        """A polygon whose vertices lie on the 5 nm grid and whose edges run at 0, 45 or 90 degrees."""
+        for x, y in points:
+            if not (tech.on_grid(x) and tech.on_grid(y)):
+                raise ValueError(f"{self.name}: {layer} vertex at {x},{y} nm is off the 5 nm grid")
+        for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]):
+            dx, dy = x1 - x0, y1 - y0
+            if (dx, dy) == (0, 0) or (dx and dy and abs(dx) != abs(dy)):
+                raise ValueError(f"{self.name}: {layer} edge {x0},{y0} to {x1},{y1} nm is not at 0, 45 or 90 degrees")
+        self.top.shapes(self.layer(layer)).insert(kdb.Polygon([kdb.Point(x, y) for x, y in points]))
+
+    def region(self, layer, polygons):
+        """Inserts a region's merged polygons, each checked as polygon() checks it."""
+        for piece in polygons.merged().each():
+            self.polygon(layer, [(p.x, p.y) for p in piece.each_point_hull()])
+            if piece.holes():
+                raise ValueError(f"{self.name}: a {layer} piece with a hole cannot be written as one polygon here")
+
     def cut_row(self, layer, size, space, x0, y0, x1, y1):
         """Fills a box with a row or column of square cuts, centred, and returns their count."""
         columns = max(1, (x1 - x0 + space) // (size + space))

@@ -7,6 +7,7 @@ from guardtile.primitives.mirror import mirror
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.rppd_string import rppd_string
 from guardtile.primitives.shield_line import shield_line
+from guardtile.primitives.spiral import spiral
 
 CELLS = [
     (rfnmos, dict(nf=1, wf=1.0)),
@@ -37,4 +38,8 @@ CELLS = [
     (mirror, dict(polarity="n", nf_ref=1, nf_out=4, wf=2.0)),
     (mirror, dict(polarity="n", nf_ref=2, nf_out=4, wf=2.0)),
     (mirror, dict(polarity="p", nf_ref=1, nf_out=2, wf=2.0)),
+    (spiral, dict(w=10.0, s=2.0, d=50.0, turns=1)),
+    (spiral, dict(w=6.0, s=2.0, d=76.0, turns=2)),
+    (spiral, dict(w=6.0, s=2.0, d=60.0, turns=3)),
+    (spiral, dict(w=4.0, s=2.5, d=70.0, turns=4)),
 ]

@@ -80,6 +80,24 @@ class Stack:
             raise StackError(f"{self.source}: the dielectrics do not fill the gap from {lower} to {upper}")
         return high - low, covered / sum(thickness / permittivity for thickness, permittivity in slabs)
 
+    def over_substrate(self, name):
+        """Height of a conductor's bottom over the substrate in um, and the series permittivity of the oxide below it."""
+        high = self.bottom(name)
+        slabs = []
+        for bottom, layer in self.dielectrics():
+            overlap = min(high, bottom + layer.thickness_um) - bottom
+            if overlap > 0:
+                slabs.append((overlap, layer.values["ER"]))
+        return high, high / sum(thickness / permittivity for thickness, permittivity in slabs)
+
+    def via_resistance(self, name):
+        for layer in self.layers:
+            if layer.kind == "VIA" and layer.name == name:
+                if "RPV" not in layer.values:
+                    raise StackError(f"{self.source}: via {name} has no RPV")
+                return layer.values["RPV"]
+        raise StackError(f"{self.source}: no via {name}")
+
     def dielectrics(self):
         """Each dielectric with the height of its bottom, from the bottom up."""
         placed = []

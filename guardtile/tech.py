@@ -56,6 +56,10 @@ for _metal, _number in METAL_NUMBERS.items():
 
 METALS = tuple(METAL_NUMBERS)
 
+# fill exclusion (datatype 23), drawn over spirals
+for _layer in ("Activ", "GatPoly", *METAL_NUMBERS):
+    LAYERS[_layer + ".nofill"] = (LAYERS[_layer][0], 23)
+
 # NWell (5.1), for ntap rings and pMOS devices
 NW_SPACE = 620           # NW.b, space or notch
 NW_ENCLOSE_PACTIV = 310  # NW.c
@@ -178,8 +182,16 @@ TV1_SPACE = 420               # TV1.b
 TV1_TM1_ENCLOSE = 420         # TV1.d
 TM1_WIDTH = 1640              # TM1.a
 
-# TopMetal2 (5.25)
+# TopVia2 (5.24) and TopMetal2 (5.25)
+TV2_SIZE = 900                # TV2.a
+TV2_SPACE = 1060              # TV2.b
+TV2_ENCLOSE = 500             # TV2.c by TopMetal1, TV2.d by TopMetal2
+TM1_SPACE = 1640              # TM1.b
 TM2_WIDTH = 2000              # TM2.a
+TM2_SPACE = 2000              # TM2.b
+TM2_WIDE = 5000               # TM2.bR, recommended: lines wider than this
+TM2_WIDE_RUN = 50000          # TM2.bR, over a parallel run longer than this
+TM2_WIDE_SPACE = 5000         # TM2.bR
 
 # least width and area of each metal (5.16 M1.a M1.d, 5.17 Mn.a Mn.d, 5.22 TM1.a, 5.25 TM2.a)
 METAL_WIDTH_MIN = {"Metal1": M1_WIDTH, "Metal2": MN_WIDTH, "Metal3": MN_WIDTH, "Metal4": MN_WIDTH,

@@ -7,6 +7,7 @@ import pytest
 from cases import rule_cases
 from guardtile import build, cellset
 from guardtile.primitives.cascode import cascode
+from guardtile.primitives.spiral import spiral
 from guardtile.rules import latchup, rings
 from guardtile.rules import __main__ as driver
 from guardtile.rules.common import CANNOT_JUDGE, PASS, VIOLATION
@@ -246,7 +247,9 @@ def test_a_wide_cascode_passes_both_checks(tmp_path):
 def test_driver_passes_the_built_set(built, capsys):
     assert driver.main(["rules", str(built)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2 * len(cellset.CELLS) + 1
+    spirals = sum(primitive is spiral for primitive, _ in cellset.CELLS)
+    assert spirals == 4
+    assert len(lines) == 2 * len(cellset.CELLS) + spirals + 1
     assert all("  PASS  " in line for line in lines[:-1])
     assert lines[-1].startswith(f"rules PASS: {len(cellset.CELLS)} cells")
 
@@ -262,5 +265,7 @@ def test_driver_fails_a_missing_or_garbled_cell(tmp_path, capsys, damage, verdic
     assert driver.main(["rules", str(tmp_path)]) == 1
     lines = capsys.readouterr().out.splitlines()
     failed = [line for line in lines[:-1] if "CANNOT JUDGE" in line]
-    assert len(failed) == 2 and all(line.startswith(names[-1]) and verdict in line for line in failed)
-    assert lines[-1].startswith(f"rules FAIL: {len(names)} cells, {2 * len(names)} checks, 2 failed")
+    assert names[-1].startswith("spiral_")
+    assert len(failed) == 3 and all(line.startswith(names[-1]) and verdict in line for line in failed)
+    checks = 2 * len(names) + sum(name.startswith("spiral_") for name in names)
+    assert lines[-1].startswith(f"rules FAIL: {len(names)} cells, {checks} checks, 3 failed")

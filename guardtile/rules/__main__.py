@@ -1,4 +1,4 @@
-"""Runs both own checks on every cell of the set in BUILD/gds: python3 -m guardtile.rules [BUILD]."""
+"""Runs the own checks on every cell of the set in BUILD/gds, spiral_path on spirals: python3 -m guardtile.rules [BUILD]."""
 
 import sys
 import time
@@ -6,7 +6,8 @@ import traceback
 from pathlib import Path
 
 from guardtile import cellset
-from guardtile.rules import latchup, rings
+from guardtile.primitives.spiral import spiral
+from guardtile.rules import latchup, rings, spiral_path
 from guardtile.rules.common import CannotJudge
 
 CHECKS = {
@@ -14,11 +15,20 @@ CHECKS = {
     "latchup": lambda path, name: latchup.judge(path, name),
 }
 
+# checks for the cells that one primitive draws, on top of CHECKS
+PRIMITIVE_CHECKS = {
+    spiral: {"spiral_path": lambda path, name: spiral_path.judge(path, name)},
+}
 
-def judge_cell(path, name):
-    """Both checks on one cell, as (check, verdict, text, violation lines, seconds)."""
+
+def checks_for(primitive):
+    return {**CHECKS, **PRIMITIVE_CHECKS.get(primitive, {})}
+
+
+def judge_cell(path, name, checks=CHECKS):
+    """The checks on one cell, as (check, verdict, text, violation lines, seconds)."""
     results = []
-    for check, judge in CHECKS.items():
+    for check, judge in checks.items():
         start = time.perf_counter()
         try:
             report = judge(path, name)
@@ -35,27 +45,30 @@ def judge_cell(path, name):
 
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else Path("build")
-    names = [primitive(**arguments).name for primitive, arguments in cellset.CELLS]
-    width = max(len(name) for name in names)
+    cells = [(primitive(**arguments).name, checks_for(primitive)) for primitive, arguments in cellset.CELLS]
+    width = max(len(name) for name, _ in cells)
+    check_width = max(len(check) for _, checks in cells for check in checks)
 
     failed = 0
+    judged = 0
     slowest = ("", 0.0)
     start = time.perf_counter()
-    for name in names:
-        results = judge_cell(build / "gds" / f"{name}.gds", name)
+    for name, checks in cells:
+        results = judge_cell(build / "gds" / f"{name}.gds", name, checks)
         for check, verdict, text, violations, seconds in results:
-            print(f"{name:<{width}}  {check:<7}  {verdict:<7}  {seconds:6.3f} s  {text}")
+            print(f"{name:<{width}}  {check:<{check_width}}  {verdict:<7}  {seconds:6.3f} s  {text}")
             for line in violations:
                 print(f"    {line}")
             failed += verdict != "PASS"
-        both = sum(result[4] for result in results)
-        if both > slowest[1]:
-            slowest = (name, both)
+        judged += len(results)
+        every = sum(result[4] for result in results)
+        if every > slowest[1]:
+            slowest = (name, every)
 
     total = time.perf_counter() - start
     verdict = "PASS" if failed == 0 else "FAIL"
-    print(f"rules {verdict}: {len(names)} cells, {len(names) * len(CHECKS)} checks, {failed} failed, "
-          f"{total:.2f} s; slowest cell {slowest[0]}, both checks in {slowest[1]:.2f} s")
+    print(f"rules {verdict}: {len(cells)} cells, {judged} checks, {failed} failed, "
+          f"{total:.2f} s; slowest cell {slowest[0]}, its checks in {slowest[1]:.2f} s")
     return 0 if failed == 0 else 1
 
 
