@@ -20,7 +20,7 @@ has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 onwards were found while building the
 primitives.
 
-Status is given as of step 2 in the architecture's section Order of work. A
+Status is given as of step 3a in the architecture's section Order of work. A
 row is covered when its test runs in CI now. An open row names the step that
 brings its test, and for C1 to C5 also the part that carries the fix.
 
@@ -78,7 +78,10 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - A pytest case runs the deck's extraction on each generated spiral,
        including two and three turns with the same outline, and compares w,
        s, d and nr_r with the drawn geometry.
-     - open, step 3
+     - covered. ``tests/test_spiral.py`` runs the deck's extraction on the
+       four spirals of the cell set (one to four turns, two and three turns
+       with the same 104 um outline) and reads w, s, d and nr_r back to
+       1 nm.
    * - R4
      - For nf = 16 and wf = 2 um the strip reads S G1 X G2 D G2 X G1 S, so
        each M1 finger has a separate middle island. The layout holds 32 devices
@@ -139,7 +142,11 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        Q at 27 and 125 C.
      - A pytest case simulates ``models/inductor2.lib`` in ngspice at 27 and
        125 C and compares the resistance ratio with the hand value.
-     - open, step 3
+     - covered. ``tests/test_spiral_model.py`` runs the library in ngspice
+       at 27 and 125 C. The series resistance at 24 GHz rises by the square
+       root of 1.346 within 2%, with aluminium's coefficient of 0.00353 per K
+       from the kit's ngspice library. The model's Q at 27 and 125 C is in
+       the README until the datasheet comes.
    * - R9
      - ``signoff`` keeps the schematic's rfmode when it extracts, and the
        extracted gate resistance is then the model card's, not the layout's.
@@ -195,7 +202,13 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        runs through every turn.
      - The check on each generated spiral. A spiral with a missing
        TopVia2 and one with a stray via across two turns must fail it.
-     - open, listed under ``guardtile:cell:spiral``, step 3
+     - covered. The own check ``spiral_path`` runs on every spiral of the
+       cell set in ``make rules``. ``tests/test_spiral_path.py`` draws a
+       three-turn spiral with one landing's cuts removed, with a stray cut
+       under the crossing and with two kinds of TopMetal2 bridge between
+       turns, and each fails it, while the two- and three-turn spirals pass.
+       The spiral itself stays open under ``guardtile:cell:spiral`` until
+       step 3b signs it off.
    * - C2
      - None of the three recorded gain attempts reaches the S21 row or the
        Monte Carlo row. At SS and 125 C the best prototype gives 7.9 dB at
@@ -259,8 +272,11 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        Jensen's line. Over a Metal1 shield the 50 x 10 um TopMetal2 lead
        gives 18.2 pH, against 26 pH for the bare bar by Grover's formula,
        which is where the estimate of about 25 pH came from. The spiral's
-       leads stay open under ``guardtile:cell:spiral``, step 3, and their
-       use in sizing in step 4. The run ``signoff run signoff/cells.toml``
+       model holds its two leads as a loop from their drawn length, width
+       and pitch. A pair 50 um long and 10 um wide adds 25.0 pH there, and
+       ``tests/test_spiral_model.py`` holds it within 10% of 25 pH and
+       compares leads of 20 and 60 um with a two-wire line. Their use in
+       sizing comes in step 4. The run ``signoff run signoff/cells.toml``
        in the CI run of commit 74a6c39 gives the extracted 16 x 2 um device
        an fT of 44 to 62 GHz at 0.15 mA/um, so L_S is nearer 130 to 180 pH
        than 53 pH, and an 18 pH lead is still 10 to 14% of it.
@@ -277,7 +293,12 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        keep the temperature term of R8.
      - A pytest case compares the ladder's resistance with the formula at
        1, 3, 24 and 60 GHz.
-     - open, listed under ``guardtile:cell:spiral``, step 3
+     - covered. Each metal of the spiral model has a four-section ladder
+       fitted to the skin formula, within 0.17% over 1 to 60 GHz and -40 to
+       125 C, and ``tests/test_spiral_model.py`` compares the series
+       resistance and inductance with the formula at 1, 3, 24 and 60 GHz,
+       within 1% and 0.5%. A value fixed at 24 GHz would be 5.4 ohm too high
+       at 3 GHz for the three-turn spiral of the test.
    * - S1
      - The extracted ``cascode_16x2`` coupled its drain to the input gate
        through 1.351 fF of wiring capacitance, four D to G1 capacitors of

@@ -7,8 +7,8 @@ parameters, so the layout, the netlist and the model agree by construction.
 The LNA is meant to show this by meeting its specification on the extracted
 netlist over corners and mismatch, clean in DRC and LVS.
 
-Seven primitives are drawn now. The LNA, its spirals and its bias reference
-come in later steps.
+Eight primitives are drawn now. The LNA and its bias reference come in later
+steps, and the spiral is drawn and modelled but not yet signed off.
 
 | primitive | parameters | ports | devices in the subcircuit |
 |---|---|---|---|
@@ -18,6 +18,7 @@ come in later steps.
 | `cmim_array` | rows, cols, w, l | PLUS MINUS | one `cap_cmim` for each unit with the unit's w and l, top plate first |
 | `rppd_string` | segments, w, l | A B | one `rppd` for each segment with w, l and b = 0, in series through the strap nodes |
 | `guard_ring` | box, width, kind | RING | none |
+| `spiral` | w, s, d, turns, lead | LA LB SUB | one `inductor2` with w, s, d, nr_r and lead, modelled by `models/inductor2.lib` |
 | `shield_line` | length, width, layer, shield | A B GND | none; its model view is a lumped RLC ladder |
 
 No subcircuit carries `m=`: every finger and every unit is its own instance,
@@ -164,6 +165,114 @@ the bare bar, 26 pH by Grover's formula. Over the shield the return current in
 the plate takes about 9 pH off, which leaves 17 pH by Grover's filaments and
 18.2 pH by the line formula.
 
+### Spiral
+
+`spiral` is a symmetric octagon on TopMetal2 of `turns` turns of width `w` at
+space `s` around an opening `d` across (the inner diameter, across flats).
+Every turn is split at the top and the bottom, and crossovers swap the halves
+of neighbouring turns, the first pair at the top, the next at the bottom and
+so on, so LA and LB both leave the outer turn at the bottom, `s` apart. At each
+crossover one path stays on TopMetal2 and the other passes under it on
+TopMetal1, landing on w x w squares of TopVia2 at both ends. The 45 degree
+edges are offset by whole 10 nm steps (w times root 2, rounded up), so every
+vertex lies on the 5 nm grid, a diagonal is at most 7.1 nm wider than `w`, and
+no TopMetal2 corner is sharper than 90 degrees. Two leads of width `w` run
+`lead` um down from the outer turn to the ports. The IND marker and the
+no-fill layers of every level from Activ to TopMetal2 cover the spiral and
+10 um around it, IND pins carry LA and LB where the leads cross the marker's
+edge, and the text `inductor2` lies in the middle. A ptap ring 2 um outside the
+marker ties the substrate and carries SUB. The subcircuit holds one instance:
+
+```
+Xind LA LB SUB inductor2 w=6u s=2u d=60u nr_r=3 lead=20u
+```
+
+`w`, `s` and `d` are multiples of 0.01 um, so the spiral stays symmetric about
+its axis on the 5 nm grid. The spiral refuses, before anything is written, `w`
+under TM2.a (2 um) or over the 30 um that needs slits, `s` under TM2.b (2 um),
+an opening whose inner turn has no room for a crossover (58.3 um at least for
+w = 6 um and s = 2 um, which the message gives), a lead that does not cross the
+marker's 10 um margin with room for its port, leads wider than 5 um that run
+more than 50 um side by side outside the marker closer than TM2.bR allows, and
+a missing or unreadable interconnect file.
+
+The kit's KLayout LVS deck counts the turns as the TopMetal2 pieces inside the
+marker and derives d from the outer extent with that count, which this form
+serves, since its TopMetal2 pieces equal its turns. `tests/test_spiral.py`
+runs the deck's extraction on every spiral of the set and reads w, s, d and
+nr_r back to 1 nm, among them a two-turn and a three-turn spiral with the same
+104 um outline. The deck leaves the metal inside the marker out of its
+connectivity, so the own check `spiral_path` below traces it instead.
+
+The kit has no inductor model, so `models/inductor2.lib` holds ours, a pi
+model written as `.param` formulas of w, s, d, nr_r and lead, and
+`[spice] include` in both configurations hands it to every simulation.
+`python3 -m guardtile.spiral` writes it from the same formulas as the Python
+model `PiModel` in `guardtile/spiral.py`, with the stack read from the kit's
+interconnect file. Its series branch is:
+
+- the inductance of the winding from the current-sheet expression for an
+  octagon ("Simple Accurate Expressions for Planar Spiral Inductances",
+  Mohan, del Mar Hershenson, Boyd and Lee, section II-C), with d_avg and the
+  fill ratio of the drawn turns;
+- the inductance of the two leads as a loop, each lead's partial
+  self-inductance by Grover's bar formula less their mutual inductance, from
+  the drawn length, width and pitch (a pair 50 um long and 10 um wide adds
+  25.0 pH);
+- the resistance of each metal from its sheet resistance (TopMetal2
+  0.011 ohm/sq over 3 um, TopMetal1 0.018 ohm/sq over 2 um), with the skin
+  effect of a slab fed from one face, Z = R_dc u coth u with u = (1 + j) t /
+  delta, and the TopVia2 cuts at 1.1 ohm each. The skin depth equals the
+  thickness of TopMetal2 at 0.93 GHz, so the resistance rises about fourfold
+  from DC to 24 GHz;
+- for each metal, an R-L ladder of four sections fitted once to u coth u from
+  0.25 to 100 times that frequency, which covers 1 to 60 GHz from -40 to
+  125 C. It follows the formula within 0.17% in resistance and internal
+  inductance, so the loss at 3 GHz, where the bond wire resonates, is the
+  loss at 3 GHz and not the one at 24 GHz.
+
+Every resistor carries aluminium's temperature coefficient, 0.00353 per K,
+which the kit gives for its parasitic metal resistor (`Rparasitic` in its
+ngspice library). The ladder's inductors scale with the DC resistance at
+27 C, so the skin-effect resistance rises as the square root of the
+resistivity: from 27 to 125 C by 1.346 at DC and about 1.16 at 24 GHz. Between
+LA and LB sits the overlap capacitance of the crossovers (w by w through the
+2.8 um from TopMetal1 to TopMetal2). At each port sits half the oxide
+capacitance of the winding and its own lead over the 11.63 um to the
+substrate, the winding taken as one plate with its fringe (van der Meijs and
+Fokkema's line expression), in series with a substrate branch. That branch
+is the spreading resistance of a disc of the spiral's footprint on a half
+space, rho / 4a, and the capacitance with the same geometry. The kit gives no
+substrate resistivity, so 50 ohm cm is an assumption. No field solver is
+installed, so Q is the model's and an assumption.
+
+| cell | outer | L (leads) | R_dc | R at 24 GHz, 27 / 125 C | Q at 24 GHz, 27 / 125 C | C_ox |
+|---|---|---|---|---|---|---|
+| `spiral_1t_w10_s2_d50` | 70 um | 114.3 pH (8.4 pH) | 0.26 ohm | 1.32 / 1.54 ohm | 14.0 / 12.2 | 28.2 fF |
+| `spiral_2t_w6_s2_d76` | 104 um | 661.0 pH (9.0 pH) | 1.44 ohm | 6.23 / 7.27 ohm | 17.0 / 14.7 | 42.1 fF |
+| `spiral_3t_w6_s2_d60` | 104 um | 1079.6 pH (9.0 pH) | 2.11 ohm | 8.58 / 10.04 ohm | 19.9 / 17.2 | 45.2 fF |
+| `spiral_4t_w4_s2p5_d70` | 117 um | 2244.0 pH (9.6 pH) | 5.27 ohm | 19.75 / 23.22 ohm | 18.1 / 15.5 | 48.9 fF |
+
+L is the external inductance with the leads of 20 um; the internal
+inductance of the skin model adds 5 to 8% at 24 GHz. The figures are those
+that `spiral()` gives in `cell.params` and `PiModel` gives at 24 GHz, on
+commit e659d35.
+
+`tests/test_spiral_model.py` checks the model three ways at three geometries
+(1, 3 and 4 turns) and at 27 and 125 C. A sympy evaluation of the `.param`
+lines of the committed library must match the Python model to 1e-9, and an
+ngspice run of the library must match its two-port Y-parameters within 0.5%
+at 1, 3, 24 and 60 GHz. The ladder must follow the skin formula within 1% in
+resistance and 0.5% in inductance at the same frequencies. Against hand
+values, the current-sheet inductance lies within 6% of the modified Wheeler
+expression of the same paper, the leads add within 15% of a two-wire line
+between 20 and 60 um, and ngspice's series resistance rises from 27 to 125 C
+by the square root of 1.346 within 2% at 24 GHz. A fresh fit of the ladder
+must agree with the committed one, and the committed library must be what the
+generator writes now. `signoff`'s `[[rebuilt]]` check would compare the two,
+but it reads every `.lib` as Liberty and refuses this one, so that test stands
+in (the `tool:` row `cells:rebuilt:models/inductor2.lib`).
+
 ## Set-up
 
 Two commands, from the repository's root on a machine with the tools below:
@@ -191,11 +300,15 @@ begin with `tool:`).
 
 | configuration | contents | verdict now |
 |---|---|---|
-| `signoff/cells.toml` | the primitives of `guardtile/cellset.py`, with their own rows and the guard ring faults | OPEN, on `tool:` rows only |
+| `signoff/cells.toml` | the primitives of `guardtile/cellset.py` other than the spirals, with their own rows and the guard ring faults, and the spiral model compared with its generator | OPEN, on `tool:` rows only |
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
 
-The cell set is not signed off, because `signoff` cannot judge two of its
-primitives whole. Its LVS refuses a schematic that holds no device ("the
+The spirals are drawn, modelled and traced but not in `signoff/cells.toml`
+yet: `signoff` cannot extract an `inductor2` with Magic, so the project's own
+extraction route and a test cell with a spiral beside an `rfnmos` come next,
+and the row `guardtile:cell:spiral` holds that open. The cell set is not
+signed off either, because `signoff` cannot judge two of its primitives
+whole. Its LVS refuses a schematic that holds no device ("the
 schematic holds no device"), which a guard ring and a shield line never hold,
 and it will not extract a cell whose two ports are one net ("the ports A and B
 are shorted"), which a line with a port at each end always is. The kit's
@@ -295,19 +408,21 @@ list only when their part is signed off.
 
 ## Own checks
 
-Two checks of our own judge what `signoff` does not. Each reads any GDS and
+Three checks of our own judge what `signoff` does not. Each reads any GDS and
 top cell, prints one line for each violation with its place in um, and ends
 with a line that gives the verdict.
 
 ```
 python3 -m guardtile.rules.rings GDS TOP [--device PATTERN ...] [--net VSS]
 python3 -m guardtile.rules.latchup GDS TOP
+python3 -m guardtile.rules.spiral_path GDS TOP
 ```
 
 | check | what fails it |
 |---|---|
 | `rings` | a judged device outside the hole of every closed ptap ring (Activ with pSD, outside NWell, with a contact) whose net carries a label of `--net` |
 | `latchup` | any part of an N+ area outside NWell, channels included, farther than 20 um from a contacted substrate tie (SG13G2 layout rules, 7.2, LU.b) |
+| `spiral_path` | a spiral whose TopMetal2, TopVia2 and TopMetal1 inside the IND marker are not exactly one path from LA to LB through every turn |
 
 `rings` judges the instances of the subcells whose names match a `--device`
 glob (for the LNA, its cascode and mirror cells), or, with no pattern, every
@@ -328,6 +443,29 @@ limit fails. The last line gives the worst piece. The spacing rules beside
 wide metal (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are in the same deck and run
 in every `signoff` DRC, so they have no check of ours.
 
+The kit's LVS deck leaves TopMetal1 and TopMetal2 inside the IND marker out
+of its connectivity and reads the spiral as a device from w, s, d and nr_r,
+so a crossover that lacks its TopVia2, a stray TopVia2 that shorts two turns
+or a TopMetal2 bridge across the gap between turns passes DRC, LVS and every
+simulation. `spiral_path` judges every IND marker that holds the text
+`inductor2`. It merges the TopMetal2 and the TopMetal1 inside the marker into
+pieces, groups the TopVia2 cuts by the patch of TopMetal1 under TopMetal2
+that they sit in, and joins the pieces through the groups. The graph must be
+one chain from the piece under the IND pin LA to the piece under LB that
+alternates TopMetal2 and TopMetal1, with no loop, branch, stray piece or
+piece with a hole, and its TopMetal2 pieces must equal the turns that the rays
+from the marker's centre to its left and right edges cross. Each violation
+line starts with its kind (`open`, `loop`, `hole`, `branch`, `stray`,
+`short`, `via`, `pin`, `order` or `turns`). A TopVia1 on TopMetal1 inside the
+marker fails too, since a short through Metal5 would escape both the deck and
+the trace. `tests/cases/spiral_path_cases.py` draws its test layouts from the
+three-turn spiral into pytest's folder: a landing without its cuts (open), a
+stray cut where an underpass passes under the other path (loop), bridges
+between two turns that close a loop inside one piece and that merge two
+pieces, a lone cut, a floating piece, a TopVia1, a missing pin and a missing
+`inductor2` text, beside a correct two-turn and three-turn spiral, a garbled
+GDS and a missing file.
+
 | exit code | meaning |
 |---|---|
 | 0 | pass, also for a cell with nothing to judge, which the verdict line says |
@@ -336,11 +474,12 @@ in every `signoff` DRC, so they have no check of ours.
 | 3 | the check crashed |
 
 `make rules`, which `make test` runs after the build, judges every cell of
-`guardtile/cellset.py` in `build/gds` with both checks, `rings` with `--net B`
-because every device primitive labels its own ring B. It prints one line for
-each cell and check and fails when any check fails or a GDS is missing. On
-commit d219a95 both checks took 0.10 s over the 28 cells, and 0.01 s on the
-slowest cell (`cascode_16x2`). `make bench` times them on a 64-finger
+`guardtile/cellset.py` in `build/gds` with `rings` and `latchup`, `rings` with
+`--net B` because every device primitive labels its own ring B, and every
+spiral of the set with `spiral_path` as well. It prints one line for each cell
+and check and fails when any check fails or a GDS is missing. On commit
+d219a95 `rings` and `latchup` took 0.10 s over the 28 cells, and 0.01 s on
+the slowest cell (`cascode_16x2`). `make bench` times them on a 64-finger
 cascode (`rules_cascode_64x2_s`).
 
 ## Faults
@@ -366,12 +505,16 @@ copy of the project.
 | `guardtile/primitives/` | one module for each primitive |
 | `guardtile/extracted.py` | reads the netlists that `signoff extract` writes |
 | `guardtile/cellset.py` | the cells that `make` builds |
-| `guardtile/rules/` | the own checks `rings` and `latchup`, and the driver that `make rules` runs |
+| `guardtile/spiral.py` | the spiral's geometry, its pi model and the writer of `models/inductor2.lib` |
+| `guardtile/rules/` | the own checks `rings`, `latchup` and `spiral_path`, and the driver that `make rules` runs |
+| `models/inductor2.lib` | the spiral model, written by `python3 -m guardtile.spiral` and committed; `make build` writes it again to `build/model/` for `[[rebuilt]]` |
 | `benches/` | ngspice decks and commands that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |
 | `tests/` | pytest suites, the layouts and stack files that they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the CI stage times |
 
-`make bench` times the generators on one core: a 64-finger cascode and the
-whole cell set, drawn and written to GDS and SPICE, and both own checks on
-the cascode.
+`make bench` times the generators on one core: a 64-finger cascode, a
+three-turn spiral and the whole cell set, drawn and written to GDS and SPICE,
+and `rings` and `latchup` on the cascode. A three-turn spiral (w = 6 um,
+s = 2 um, d = 60 um) takes 0.051 s, against a goal of 1 s (`make bench` on
+commit e659d35).
