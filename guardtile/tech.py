@@ -186,7 +186,6 @@ TM1_WIDTH = 1640              # TM1.a
 TV2_SIZE = 900                # TV2.a
 TV2_SPACE = 1060              # TV2.b
 TV2_ENCLOSE = 500             # TV2.c by TopMetal1, TV2.d by TopMetal2
-TM1_SPACE = 1640              # TM1.b
 TM2_WIDTH = 2000              # TM2.a
 TM2_SPACE = 2000              # TM2.b
 TM2_WIDE = 5000               # TM2.bR, recommended: lines wider than this

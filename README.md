@@ -243,7 +243,8 @@ substrate, the winding taken as one plate with its fringe (van der Meijs and
 Fokkema's line expression), in series with a substrate branch. That branch
 is the spreading resistance of a disc of the spiral's footprint on a half
 space, rho / 4a, and the capacitance with the same geometry. The kit gives no
-substrate resistivity, so 50 ohm cm is an assumption. No field solver is
+substrate resistivity, so 50 ohm cm is an assumption, and the branch keeps
+its 27 C value at every temperature. No field solver is
 installed, so Q is the model's and an assumption.
 
 | cell | outer | L (leads) | R_dc | R at 24 GHz, 27 / 125 C | Q at 24 GHz, 27 / 125 C | C_ox |
