@@ -44,6 +44,7 @@ def test_a_drawn_spiral_passes(cases, capsys, name, turns):
     ("floating_piece", "stray: the TopMetal2 piece (-5.000, 10.000)..(5.000, 16.000) um is joined to neither"),
     ("topvia1", "via: the TopVia1 cut"),
     ("no_pin", "pin: no IND pin with the text LA"),
+    ("branch", "branch: the TopMetal1 piece (-52.000, -3.000)..(-46.000, 3.000) um hangs off the path from LA to LB"),
 ])
 def test_a_fault_fails(cases, capsys, name, fault):
     code, lines = run([cases[name], TOP], capsys)
@@ -51,6 +52,14 @@ def test_a_fault_fails(cases, capsys, name, fault):
     assert len(lines) == 2
     assert lines[0].startswith(fault), lines[0]
     assert lines[1] == f"spiral_path FAIL {TOP}: 1 of 1 spiral not one path from LA to LB through every turn (1 fault)"
+
+
+def test_leads_joined_inside_the_marker_fail_as_a_short_and_a_loop(cases, capsys):
+    code, lines = run([cases["lead_short"], TOP], capsys)
+    assert code == VIOLATION, lines
+    assert [line.split(":")[0] for line in lines[:-1]] == ["loop", "short"]
+    assert "LA and LB lie on one piece" in lines[1] and "which bypasses 2 turns" in lines[1]
+    assert lines[-1].endswith("(2 faults)")
 
 
 @pytest.mark.parametrize("name, top, message", [

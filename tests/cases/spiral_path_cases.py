@@ -93,6 +93,26 @@ def topvia1():
     return cell
 
 
+def branch():
+    """A TopMetal1 piece under the outer turn's left side, joined to it by its own cuts and to nothing else."""
+    cell, outline = drawn()
+    x0 = -(outline.tracks[0].a + outline.w)
+    landing = (x0, -outline.w // 2, x0 + outline.w, outline.w - outline.w // 2)
+    cell.box("TopMetal1", *landing)
+    for via in outline.vias(landing):
+        cell.box("TopVia2", *via)
+    return cell
+
+
+def lead_short():
+    """TopMetal2 across the gap between the two leads, inside the marker."""
+    cell, outline = drawn()
+    la, lb = outline.leads()["LA"], outline.leads()["LB"]
+    bottom = outline.marker_bottom + 2 * outline.pin_length
+    cell.box("TopMetal2", la[2] - BRIDGE_OVERLAP, bottom, lb[0] + BRIDGE_OVERLAP, bottom + outline.w)
+    return cell
+
+
 def without_text(layer, string):
     cell, _ = drawn()
     erase(cell, layer, lambda shape: not (shape.is_text() and shape.text_string == string))
@@ -109,6 +129,8 @@ CASES = {
     "lone_cut": lone_cut,
     "floating_piece": floating_piece,
     "topvia1": topvia1,
+    "branch": branch,
+    "lead_short": lead_short,
     "no_pin": lambda: without_text("IND.text", "LA"),
     "no_marker": lambda: without_text("TEXT", "inductor2"),
 }

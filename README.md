@@ -463,9 +463,10 @@ the trace. `tests/cases/spiral_path_cases.py` draws its test layouts from the
 three-turn spiral into pytest's folder: a landing without its cuts (open), a
 stray cut where an underpass passes under the other path (loop), bridges
 between two turns that close a loop inside one piece and that merge two
-pieces, a lone cut, a floating piece, a TopVia1, a missing pin and a missing
-`inductor2` text, beside a correct two-turn and three-turn spiral, a garbled
-GDS and a missing file.
+pieces, TopMetal2 across the two leads inside the marker, a TopMetal1 piece
+hanging off the path, a lone cut, a floating piece, a TopVia1, a missing pin
+and a missing `inductor2` text, beside a correct two-turn and three-turn
+spiral, a garbled GDS and a missing file.
 
 | exit code | meaning |
 |---|---|
