@@ -198,3 +198,14 @@ def test_ngspice_resistance_ratio_from_27_to_125_c_against_the_hand_value(tmp_pa
     assert ratio == pytest.approx(math.sqrt(1 + 0.00353 * 98), rel=0.02)
     assert not ratio == pytest.approx(1.0, rel=0.05)
     assert not ratio == pytest.approx(1.346, rel=0.05)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((6.0, 2.0, 60.0, 0, 20.0), r"turns = 0: the model needs a whole number of turns"),
+    ((6.0, 2.0, 60.0, 2, 0.0), r"lead = 0.0 um: the model needs a length above zero"),
+    ((6.0, 0.0, 60.0, 2, 20.0), r"s = 0.0 um: the model needs a length above zero"),
+])
+def test_the_model_refuses_what_the_library_cannot_evaluate(arguments, message, technology):
+    with pytest.raises(spiral.SpiralError, match=message):
+        PiModel.of(*arguments, technology)
+    assert PiModel.of(6.0, 2.0, 60.0, 1, 0.005, technology).inductance_leads > 0
