@@ -70,9 +70,9 @@ class Cell:
     def region(self, layer, polygons):
         """Inserts a region's merged polygons, each checked as polygon() checks it."""
         for piece in polygons.merged().each():
-            self.polygon(layer, [(p.x, p.y) for p in piece.each_point_hull()])
             if piece.holes():
                 raise ValueError(f"{self.name}: a {layer} piece with a hole cannot be written as one polygon here")
+            self.polygon(layer, [(p.x, p.y) for p in piece.each_point_hull()])
 
     def cut_row(self, layer, size, space, x0, y0, x1, y1):
         """Fills a box with a row or column of square cuts, centred, and returns their count."""

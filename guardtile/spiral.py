@@ -34,8 +34,9 @@ def snap_up_even(value):
     return -(-math.ceil(value) // SYMMETRY_GRID) * SYMMETRY_GRID
 
 
-def snap_up(value):
-    return -(-math.ceil(value) // tech.GRID) * tech.GRID
+def vias_across(width_nm):
+    """TopVia2 cuts that fit across a width with their TopMetal1 and TopMetal2 enclosure."""
+    return max(1, (width_nm - 2 * TV2_ENCLOSE + TV2_SPACE) // (TV2_SIZE + TV2_SPACE))
 
 
 def octagon(a, b):
@@ -141,7 +142,7 @@ class Outline:
 
     @cached_property
     def diagonal_space(self):
-        return snap_up(self.s * math.sqrt(2))
+        return tech.snap_up(math.ceil(self.s * math.sqrt(2)))
 
     @cached_property
     def tracks(self):
@@ -156,11 +157,6 @@ class Outline:
     def crossovers(self):
         """Turns t and t + 1 swap halves at the top for even t and at the bottom for odd t."""
         return [Crossover(t, +1 if t % 2 == 0 else -1) for t in range(self.turns - 1)]
-
-    @cached_property
-    def via_count(self):
-        """TopVia2 cuts across a turn, and along it, in each crossover's landing."""
-        return max(1, (self.w - 2 * TV2_ENCLOSE + TV2_SPACE) // (TV2_SIZE + TV2_SPACE))
 
     @property
     def landing(self):
@@ -234,8 +230,7 @@ class Outline:
     def vias(self, landing):
         """TopVia2 cuts centred in a landing box, with their enclosure on every side."""
         x0, y0, x1, y1 = landing
-        n = self.via_count
-        along = max(1, (x1 - x0 - 2 * TV2_ENCLOSE + TV2_SPACE) // (TV2_SIZE + TV2_SPACE))
+        along, n = vias_across(x1 - x0), vias_across(y1 - y0)
         span_x = along * TV2_SIZE + (along - 1) * TV2_SPACE
         span_y = n * TV2_SIZE + (n - 1) * TV2_SPACE
         left = x0 + (x1 - x0 - span_x) // 2 // tech.GRID * tech.GRID
@@ -402,8 +397,7 @@ class PiModel:
 
     @property
     def vias(self):
-        per_side = math.floor((self.w - 2 * TV2_ENCLOSE * 1e-9 + TV2_SPACE * 1e-9) / ((TV2_SIZE + TV2_SPACE) * 1e-9))
-        return max(1, per_side) ** 2
+        return vias_across(round(self.w * 1e9)) ** 2
 
     # inductance
     @property

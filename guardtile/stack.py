@@ -70,6 +70,15 @@ class Stack:
         high = self.bottom(upper)
         if high <= low:
             raise StackError(f"{self.source}: {upper} does not lie above {lower}")
+        return high - low, self.series(low, high, f"the gap from {lower} to {upper}")
+
+    def over_substrate(self, name):
+        """Height of a conductor's bottom over the substrate in um, and the series permittivity of the oxide below it."""
+        high = self.bottom(name)
+        return high, self.series(0.0, high, f"the oxide under {name}")
+
+    def series(self, low, high, what):
+        """The series permittivity of the dielectric slabs from height low to high, which must fill it."""
         slabs = []
         for bottom, layer in self.dielectrics():
             overlap = min(high, bottom + layer.thickness_um) - max(low, bottom)
@@ -77,18 +86,8 @@ class Stack:
                 slabs.append((overlap, layer.values["ER"]))
         covered = sum(thickness for thickness, _ in slabs)
         if abs(covered - (high - low)) > 1e-9:
-            raise StackError(f"{self.source}: the dielectrics do not fill the gap from {lower} to {upper}")
-        return high - low, covered / sum(thickness / permittivity for thickness, permittivity in slabs)
-
-    def over_substrate(self, name):
-        """Height of a conductor's bottom over the substrate in um, and the series permittivity of the oxide below it."""
-        high = self.bottom(name)
-        slabs = []
-        for bottom, layer in self.dielectrics():
-            overlap = min(high, bottom + layer.thickness_um) - bottom
-            if overlap > 0:
-                slabs.append((overlap, layer.values["ER"]))
-        return high, high / sum(thickness / permittivity for thickness, permittivity in slabs)
+            raise StackError(f"{self.source}: the dielectrics do not fill {what}")
+        return covered / sum(thickness / permittivity for thickness, permittivity in slabs)
 
     def via_resistance(self, name):
         for layer in self.layers:

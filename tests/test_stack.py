@@ -77,3 +77,25 @@ def test_garbled_file_fails(case, message):
 def test_conductor_above_every_dielectric_fails():
     with pytest.raises(stack.StackError, match="line 2: conductor Metal1 lies under no dielectric"):
         stack.read(CASES / "conductor_on_top.itf")
+
+
+def test_oxide_under_a_conductor_is_in_series_from_the_substrate():
+    """Under TopMetal2 of the two-metal stack: 1 um of ER=4, 3 um of ER=2 and 2 um of ER=4."""
+    height, permittivity = stack.read(CASES / "two_metals.itf").over_substrate("TopMetal2")
+    assert height == pytest.approx(6.0)
+    assert permittivity == pytest.approx(6.0 / (1 / 4 + 3 / 2 + 2 / 4))
+
+
+def test_kit_oxide_under_topmetal2():
+    height, permittivity = stack.read().over_substrate("TopMetal2")
+    assert height == pytest.approx(11.63)
+    assert 4.1 < permittivity < 4.3
+
+
+def test_via_resistance_and_its_missing_cases():
+    assert stack.read(CASES / "two_metals.itf").via_resistance("TopVia") == pytest.approx(1.0)
+    assert stack.read().via_resistance("TopVia2") == pytest.approx(1.1)
+    with pytest.raises(stack.StackError, match="no via TopVia2"):
+        stack.read(CASES / "two_metals.itf").via_resistance("TopVia2")
+    with pytest.raises(stack.StackError, match="via TopVia has no RPV"):
+        stack.read(CASES / "via_without_rpv.itf").via_resistance("TopVia")
