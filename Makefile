@@ -12,8 +12,10 @@ all: deps build signoff
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
+# every layout and netlist, then the project's own extraction of the cells that hold spirals
 build:
 	$(PYTHON) -m guardtile.build build
+	$(PYTHON) -m guardtile.pex
 
 # the own checks on every cell that build wrote
 rules:

@@ -22,7 +22,7 @@ def build(out, entries=None):
         if cell.model is not None:
             cell.write_model(out / "model" / f"{cell.name}.spice")
     (out / "model").mkdir(parents=True, exist_ok=True)
-    (out / "model" / "inductor2.lib").write_text(library)
+    (out / "model" / "inductor2.spice").write_text(library)
     return names
 
 

@@ -35,6 +35,7 @@ class Cell:
     ports: dict = field(default_factory=dict)
     params: dict = field(default_factory=dict)
     model: netlist.Subckt | None = None
+    children: list = field(default_factory=list)
 
     @classmethod
     def new(cls, name, ports, **params):
@@ -103,6 +104,25 @@ class Cell:
         self.top.shapes(self.layer(layer + ".text")).insert(text)
         self.ports[name] = Port(name, layer, (x0, y0, x1, y1))
 
+    def place(self, child, x, y):
+        """Places another cell's layout as an instance at (x, y) nm and returns its ports moved there.
+
+        The child's subcircuit is written before this cell's own, so the
+        schematic holds every subcircuit that its instances name.
+        """
+        if not (tech.on_grid(x) and tech.on_grid(y)):
+            raise ValueError(f"{self.name}: {child.name} placed at {x},{y} nm, off the 5 nm grid")
+        if self.layout.has_cell(child.name):
+            raise ValueError(f"{self.name}: {child.name} is placed twice; place one cell once")
+        target = self.layout.create_cell(child.name)
+        target.copy_tree(child.top)
+        self.top.insert(kdb.CellInstArray(target.cell_index(), kdb.Trans(kdb.Point(x, y))))
+        for subckt in [*child.children, child.subckt]:
+            if all(known.name != subckt.name for known in self.children):
+                self.children.append(subckt)
+        return {name: Port(name, port.layer, (port.box[0] + x, port.box[1] + y, port.box[2] + x, port.box[3] + y))
+                for name, port in child.ports.items()}
+
     def boundary(self):
         bbox = self.top.bbox()
         self.top.shapes(self.layer("prBoundary")).insert(bbox)
@@ -119,7 +139,7 @@ class Cell:
 
     def write_spice(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        netlist.write(path, [self.subckt], f"{self.name}, written by guardtile from {self.params}")
+        netlist.write(path, [*self.children, self.subckt], f"{self.name}, written by guardtile from {self.params}")
 
     def write_model(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -8,6 +8,7 @@ from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.rppd_string import rppd_string
 from guardtile.primitives.shield_line import shield_line
 from guardtile.primitives.spiral import spiral
+from guardtile.testcells import spiral_gate
 
 CELLS = [
     (rfnmos, dict(nf=1, wf=1.0)),
@@ -42,4 +43,13 @@ CELLS = [
     (spiral, dict(w=6.0, s=2.0, d=76.0, turns=2)),
     (spiral, dict(w=6.0, s=2.0, d=60.0, turns=3)),
     (spiral, dict(w=4.0, s=2.5, d=70.0, turns=4)),
+    (spiral_gate, dict(w=10.0, s=2.0, d=50.0, turns=1)),
+    (spiral_gate, dict(w=6.0, s=2.0, d=76.0, turns=2)),
+    (spiral_gate, dict(w=6.0, s=2.0, d=60.0, turns=3)),
+    (spiral_gate, dict(w=4.0, s=2.5, d=70.0, turns=4)),
 ]
+
+
+def own_extraction():
+    """The cells that hold spirals, which signoff takes from guardtile.pex instead of its own extraction."""
+    return [primitive(**arguments).name for primitive, arguments in CELLS if primitive is spiral_gate]

@@ -3,7 +3,8 @@
 Only the element lines that Magic writes are accepted (subcircuit instances,
 resistors and capacitors, with a + continuation), so a line that we cannot
 read stops the figure instead of being left out of it. A net's pieces are
-NET__* in an "rc" netlist, and they count as the net.
+NET__* in an "rc" netlist from signoff and NET.tN or NET.nN in one that Magic
+writes for guardtile.pex, and they count as the net.
 """
 
 import math
@@ -93,7 +94,7 @@ def element(line):
 
 
 def on_net(node, net):
-    return node == net or node.startswith(net + "__")
+    return node == net or node.startswith(net + "__") or node.startswith(net + ".")
 
 
 def capacitance(elements, net):

@@ -7,7 +7,7 @@ on TopMetal2 and passes the other under it on TopMetal1. Lengths of the
 outline are integer nanometres, and every vertex lies on the 5 nm grid,
 because the 45 degree edges are offset by whole grid steps instead of by w
 times root 2. The pi model's formulas are written twice, as Python in PiModel
-and as the .param lines of models/inductor2.lib, and the tests hold the two
+and as the .param lines of models/inductor2.spice, and the tests hold the two
 together.
 """
 
@@ -529,9 +529,9 @@ def fit_ladder(sections=SECTIONS):
     return tuple((float(f"{r:.6g}"), float(f"{l:.6g}")) for r, l in pairs), float(np.max(np.abs(result.fun)))
 
 
-# ---- models/inductor2.lib
+# ---- models/inductor2.spice
 
-LIBRARY = "models/inductor2.lib"
+LIBRARY = "models/inductor2.spice"
 GENERATOR = "python3 -m guardtile.spiral"
 
 # Each line is one .param of the subcircuit, in SI units, in the order ngspice

@@ -122,6 +122,14 @@ VIA1_SIZE = 190          # V1.a
 VIA1_SPACE = 220         # V1.b
 VIA1_M1_ENCLOSE = 10     # V1.c
 VIA1_M1_ENDCAP = 50      # V1.c1
+VIA1_ARRAY_SPACE = 290   # V1.b1, arrays of more than 3 rows and 3 columns
+
+# Via2 to Via4 (5.20), enclosed by Metal(n) below and Metal(n+1) above
+VN_SIZE = 190            # Vn.a
+VN_SPACE = 220           # Vn.b
+VN_ARRAY_SPACE = 290     # Vn.b1, arrays of more than 3 rows and 3 columns
+VN_ENCLOSE = 5           # Vn.c
+VN_ENDCAP = 50           # Vn.c1
 
 # latch-up (7.2)
 LU_B = 20000             # LU.b, N+Activ in PWell to a pSD-PWell tie, at most
@@ -179,6 +187,7 @@ MIM_AREA_MAX = 5_625_000_000  # MIM.g, in nm2
 # TopVia1, also Vmim over MIM (5.21), and TopMetal1 (5.22)
 TV1_SIZE = 420                # TV1.a
 TV1_SPACE = 420               # TV1.b
+TV1_M5_ENCLOSE = 100          # TV1.c
 TV1_TM1_ENCLOSE = 420         # TV1.d
 TM1_WIDTH = 1640              # TM1.a
 

@@ -127,3 +127,11 @@ def test_capacitance_between_fails_without_a_capacitor(cell, first, second, mess
     _, elements = extracted.read(CASES / "extracted_coupling.spice", cell)
     with pytest.raises(extracted.NetlistError, match=message):
         extracted.between(elements, first, second)
+
+
+@pytest.mark.parametrize("node, net, inside", [
+    ("G", "G", True), ("G__3", "G", True), ("G.t1", "G", True), ("G.n12", "G", True),
+    ("GATE", "G", False), ("XG.t1", "G", False), ("IN", "G", False),
+])
+def test_pieces_of_signoff_and_of_magic_count_as_their_net(node, net, inside):
+    assert extracted.on_net(node, net) is inside

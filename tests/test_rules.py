@@ -11,6 +11,7 @@ from guardtile.primitives.spiral import spiral
 from guardtile.rules import latchup, rings
 from guardtile.rules import __main__ as driver
 from guardtile.rules.common import CANNOT_JUDGE, PASS, VIOLATION
+from guardtile.testcells import spiral_gate
 
 TOP = rule_cases.TOP
 
@@ -247,8 +248,8 @@ def test_a_wide_cascode_passes_both_checks(tmp_path):
 def test_driver_passes_the_built_set(built, capsys):
     assert driver.main(["rules", str(built)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    spirals = sum(primitive is spiral for primitive, _ in cellset.CELLS)
-    assert spirals == 4
+    spirals = sum(primitive in (spiral, spiral_gate) for primitive, _ in cellset.CELLS)
+    assert spirals == 8
     assert len(lines) == 2 * len(cellset.CELLS) + spirals + 1
     assert all("  PASS  " in line for line in lines[:-1])
     assert lines[-1].startswith(f"rules PASS: {len(cellset.CELLS)} cells")

@@ -67,7 +67,7 @@ def test_build_writes_the_model_view_beside_the_netlist(tmp_path):
     model = (tmp_path / "model" / "shield_line_50x10.spice").read_text()
     assert model.startswith("* shield_line_50x10 model view, written by guardtile")
     assert ".subckt shield_line_50x10 A B GND" in model
-    assert sorted(path.name for path in (tmp_path / "model").iterdir()) == ["inductor2.lib", "shield_line_50x10.spice"]
+    assert sorted(path.name for path in (tmp_path / "model").iterdir()) == ["inductor2.spice", "shield_line_50x10.spice"]
 
 
 def test_lvs_view_is_a_bare_wire():

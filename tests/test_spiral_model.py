@@ -92,7 +92,7 @@ def test_oxide_capacitance_lies_between_the_plate_and_three_times_the_plate(tech
     assert plate < model.oxide_capacitance < 3 * plate
 
 
-# ---- sympy evaluation of models/inductor2.lib
+# ---- sympy evaluation of models/inductor2.spice
 
 PARAM = re.compile(r"^\.param (\w+) = \{?(.*?)\}?$")
 SYMPY_NAMES = {"ln": sympy.log, "pow": sympy.Pow, "max": sympy.Max, "floor": sympy.floor, "sqrt": sympy.sqrt}
@@ -148,7 +148,7 @@ def test_sympy_evaluation_of_a_library_without_formulas_fails():
         library_values("* nothing here\n", *GEOMETRIES[0])
 
 
-# ---- ngspice run of models/inductor2.lib
+# ---- ngspice run of models/inductor2.spice
 
 def admittance_deck(geometry, temp):
     w, s, d, turns, lead = geometry

@@ -9,6 +9,7 @@ from guardtile.primitives.spiral import spiral
 from guardtile.rules import spiral_path
 from guardtile.rules import __main__ as driver
 from guardtile.rules.common import CANNOT_JUDGE, PASS, VIOLATION, count
+from guardtile.testcells import spiral_gate
 
 TOP = spiral_path_cases.TOP
 SPIRALS = [arguments for primitive, arguments in cellset.CELLS if primitive is spiral]
@@ -91,16 +92,17 @@ def test_every_spiral_of_the_set_passes(tmp_path, arguments):
     assert f"crosses {count(arguments['turns'], 'turn')} of TopMetal2" in report.text
 
 
-def test_driver_runs_spiral_path_on_the_spirals_only(tmp_path, capsys):
+def test_driver_runs_spiral_path_on_the_cells_that_hold_spirals_only(tmp_path, capsys):
     folder = tmp_path / "gds"
     folder.mkdir()
     names = []
     for primitive, arguments in cellset.CELLS:
         cell = primitive(**arguments)
         cell.write_gds(folder / f"{cell.name}.gds")
-        names.append((cell.name, primitive is spiral))
+        names.append((cell.name, primitive in (spiral, spiral_gate)))
     assert driver.main(["rules", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     judged = sorted(line.split()[0] for line in lines[:-1] if line.split()[1] == "spiral_path")
     assert judged == sorted(name for name, drawn in names if drawn)
-    assert lines[-1].startswith(f"rules PASS: {len(names)} cells, {2 * len(names) + len(SPIRALS)} checks, 0 failed")
+    held = sum(drawn for _, drawn in names)
+    assert lines[-1].startswith(f"rules PASS: {len(names)} cells, {2 * len(names) + held} checks, 0 failed")

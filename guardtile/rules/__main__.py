@@ -9,6 +9,7 @@ from guardtile import cellset
 from guardtile.primitives.spiral import spiral
 from guardtile.rules import latchup, rings, spiral_path
 from guardtile.rules.common import CannotJudge
+from guardtile.testcells import spiral_gate
 
 CHECKS = {
     "rings": lambda path, name: rings.judge(path, name, net="B"),
@@ -18,6 +19,8 @@ CHECKS = {
 # checks for the cells that one primitive draws, on top of CHECKS
 PRIMITIVE_CHECKS = {
     spiral: {"spiral_path": lambda path, name: spiral_path.judge(path, name)},
+    spiral_gate: {"rings": lambda path, name: rings.judge(path, name, net="VSS"),
+                  "spiral_path": lambda path, name: spiral_path.judge(path, name)},
 }
 
 

@@ -1,4 +1,4 @@
-* models/inductor2.lib, written by python3 -m guardtile.spiral from the kit's interconnect file; edit the generator, not this file
+* models/inductor2.spice, written by python3 -m guardtile.spiral from the kit's interconnect file; edit the generator, not this file
 * Pi model of the guardtile spiral: the series inductance and an R-L ladder for each metal's skin effect,
 * the crossing capacitance from LA to LB, and at each port the oxide capacitance over a substrate R and C.
 * Resistors carry aluminium's temperature coefficient; lengths are in m.

@@ -1,0 +1,18 @@
+Inductance and Q at 24 GHz of the spiral between IN and G of its test cell, from -1/Y12
+
+Xdut in g 0 0 0 spiral_3t_w6_s2_d60_gate_rfnmos_8x4
+
+* The device is off (gate, drain and source at 0 V), so it only loads G,
+* which Y12 does not see: -1/Y12 is the series branch from IN to G.
+Vin in 0 dc 0 ac 1 portnum 1 z0 50
+Vout g 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+sp lin 1 24e9 24e9
+let zs = -1 / Y_1_2
+let l_nh = 1e9 * imag(zs) / (2 * pi * 24e9)
+let q_24ghz = imag(zs) / real(zs)
+print l_nh q_24ghz
+.endc
+
+.end

@@ -1,0 +1,338 @@
+"""The project's extraction route for cells that hold spirals: python3 -m guardtile.pex CELL [CELL ...].
+
+Magic has no inductor device, so on its own it reads a spiral as a wire and
+shorts LA to LB. We give it a device view instead: each spiral cell keeps its
+leads, ring and labels but loses its TopMetal1, TopVia2 and TopMetal2 inside
+the IND marker (the metal that the kit's LVS deck also leaves out of its
+connectivity), and Magic extracts it as a primitive device cell whose
+parameters we measure from the drawn geometry. Every other subcell is
+flattened into the top cell with its labels removed. Magic then extracts
+resistance and capacitance with the commands that signoff uses for its own
+"rc" netlists, and we rename each spiral's call to the model subcircuit
+inductor2 with its ports in the order LA LB SUB. The primitive's own shapes
+carry no parasitics, so the winding, its leads and their oxide capacitance
+are counted once, in the model.
+"""
+
+import multiprocessing
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from guardtile import extracted, netlist, tech
+
+MODEL = "inductor2"
+OUT = Path("build/pex")
+GDS = Path("build/gds")
+SCHEMATIC = Path("build/netlist")
+
+WINDING = ("TopMetal1", "TopVia2", "TopMetal2")
+FINISHED = "SCRIPT FINISHED"
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class SpiralDevice:
+    """One spiral cell as the route measures it, lengths in nm."""
+    cell: str
+    w: int
+    s: int
+    d: int
+    turns: int
+    lead: int
+
+    def parameters(self):
+        return {"w": netlist.um(self.w), "s": netlist.um(self.s), "d": netlist.um(self.d),
+                "nr_r": self.turns, "lead": netlist.um(self.lead)}
+
+    def property_text(self):
+        return "primitive " + " ".join(f"{key}={netlist.format_value(value)}"
+                                       for key, value in self.parameters().items())
+
+
+def layer_region(cell, name):
+    """The cell's own shapes on a layer, not those of its subcells."""
+    index = cell.layout().find_layer(*tech.LAYERS[name])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.shapes(index))
+
+
+def is_spiral(cell):
+    """A cell that carries an IND marker and the text inductor2, as the kit's deck recognises a spiral."""
+    index = cell.layout().find_layer(*tech.LAYERS["TEXT"])
+    if index is None or layer_region(cell, "IND").is_empty():
+        return False
+    return any(shape.text_string == MODEL for shape in cell.shapes(index).each(kdb.Shapes.STexts))
+
+
+def measure(cell):
+    """w, s, d, turns and lead of a spiral cell, from its TopMetal2.
+
+    The turns are the TopMetal2 pieces inside the marker and d follows from
+    the outer extent with that count, as the kit's deck reads them. w and s
+    come from the two leads below the marker, and the lead runs from the
+    outer turn's bottom edge, which mirrors its top edge about the marker's
+    centre, to the lead's far end.
+    """
+    marker = layer_region(cell, "IND").merged()
+    if marker.count() != 1:
+        raise RouteError(f"{cell.name}: a spiral cell holds one IND marker, not {marker.count()}")
+    metal = layer_region(cell, "TopMetal2").merged()
+    inside = (metal & marker).merged()
+    turns = inside.count()
+    if turns < 1:
+        raise RouteError(f"{cell.name}: no TopMetal2 inside the IND marker")
+    box = marker.bbox()
+    centre_y2 = box.bottom + box.top
+    leads = sorted((metal - marker).merged().each(), key=lambda piece: piece.bbox().left)
+    if len(leads) != 2:
+        raise RouteError(f"{cell.name}: a spiral has two leads outside its marker, not {len(leads)}")
+    left, right = (piece.bbox() for piece in leads)
+    if left.width() != right.width() or left.bottom != right.bottom:
+        raise RouteError(f"{cell.name}: the leads differ ({left} and {right}), so w cannot be read")
+    if left.top != box.bottom or right.top != box.bottom:
+        raise RouteError(f"{cell.name}: a lead does not leave the marker at its bottom edge")
+    w, s = left.width(), right.left - left.right
+    outer = 2 * inside.bbox().top - centre_y2
+    bottom2 = centre_y2 - 2 * inside.bbox().top
+    lead = (bottom2 - 2 * left.bottom) // 2
+    d = outer - 2 * turns * w - 2 * (turns - 1) * s
+    if min(w, s, d, lead) <= 0 or outer % 2:
+        raise RouteError(f"{cell.name}: cannot read the spiral (w {w}, s {s}, d {d}, lead {lead} nm)")
+    return SpiralDevice(cell.name, w, s, d, turns, lead)
+
+
+def device_view(source, top_name, target):
+    """Writes the GDS that Magic reads, and returns the spirals it holds as devices."""
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.cell(top_name)
+    if top is None:
+        raise RouteError(f"{source} holds no cell {top_name}")
+    if is_spiral(top):
+        raise RouteError(f"{top_name} is a spiral itself; the route extracts a cell that holds spirals")
+
+    spirals = {}
+    for instance in list(top.each_inst()):
+        child = instance.cell
+        if is_spiral(child):
+            if child.name not in spirals:
+                spirals[child.name] = measure(child)
+            continue
+        if any(is_spiral(layout.cell(index)) for index in child.called_cells()):
+            raise RouteError(f"{top_name}: {child.name} holds a spiral below it; place spirals in the top cell")
+        for index in [child.cell_index(), *child.called_cells()]:
+            for layer in layout.layer_indexes():
+                shapes = layout.cell(index).shapes(layer)
+                for text in list(shapes.each(kdb.Shapes.STexts)):
+                    shapes.erase(text)
+        instance.flatten()
+    if not spirals:
+        raise RouteError(f"{top_name} holds no spiral; signoff extracts such a cell itself")
+
+    # the top cell's own wiring must stay out of every marker, where neither the deck nor this route sees it
+    for name in spirals:
+        spiral = layout.cell(name)
+        for instance in top.each_inst():
+            if instance.cell_index != spiral.cell_index():
+                continue
+            marker = layer_region(spiral, "IND").transformed(instance.cplx_trans)
+            for layer in tech.METALS:
+                if not (layer_region(top, layer) & marker).is_empty():
+                    raise RouteError(f"{top_name}: {layer} of the top cell lies inside the IND marker of {name}")
+        marker = layer_region(spiral, "IND")
+        for layer in WINDING:
+            index = layout.find_layer(*tech.LAYERS[layer])
+            if index is None:
+                continue
+            kept = kdb.Region(spiral.shapes(index)) - marker
+            spiral.shapes(index).clear()
+            spiral.shapes(index).insert(kept)
+
+    layout.cleanup([top.cell_index()])
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+    return list(spirals.values())
+
+
+def magic_script(gds, top_name, spirals, output):
+    """Magic's commands: signoff's own for an "rc" netlist, with each spiral cell made a primitive device."""
+    lines = ["crashbackups stop", "if {[catch {", "drc off", f'gds read "{gds}"',
+             f'if {{[cellname list exists "{top_name}"] eq 0}} {{ error {{the cell {top_name} was not read}} }}']
+    for spiral in spirals:
+        lines.append(f'cellname property {spiral.cell} device "{spiral.property_text()}"')
+    lines += [
+        f"load {top_name}", "select top cell", "expand",
+        "extract do local", "ext2spice lvs",
+        # hierarchy on keeps the primitive spirals as calls; every other cell is flat already
+        "ext2spice hierarchy on", "ext2spice subcircuit top on", "ext2spice cthresh 0",
+        "extresist simplify off", "port makeall", "extract all",
+        "extresist threshold 0", "extresist tolerance 1e-6", "extresist all",
+        "ext2spice extresist on", f"ext2spice -o {output}",
+        f'}} problem]}} {{ puts "Error: $problem" }} else {{ puts "\\n{FINISHED}" }}',
+        "quit -noprompt",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_magic(folder, script):
+    rcfile = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not rcfile.is_file():
+        raise RouteError(f"Magic's set-up for the kit is missing: {rcfile}")
+    (folder / "extract.tcl").write_text(script)
+    with open(folder / "extract.log", "w") as log:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"],
+                                cwd=folder, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "extract.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise RouteError(f"Magic exited with {result.returncode} (a negative code is a signal); see {folder}/extract.log")
+    if FINISHED not in text or "\nError:" in text:
+        raise RouteError(f"Magic did not finish its script; see {folder}/extract.log")
+
+
+PORT = re.compile(r'^port\s+"([^"]+)"\s+(\d+)\s', re.MULTILINE)
+
+
+def port_order(ext_file):
+    """The spiral cell's ports in the order that ext2spice writes its calls: by index."""
+    if not ext_file.is_file():
+        raise RouteError(f"Magic wrote no {ext_file.name}")
+    ports = sorted(PORT.findall(ext_file.read_text()), key=lambda item: int(item[1]))
+    names = [name for name, _ in ports]
+    if sorted(names) != ["LA", "LB", "SUB"]:
+        raise RouteError(f"{ext_file.name}: the spiral's ports are {names}, not LA, LB and SUB")
+    return names
+
+
+def schematic_ports(path, cell):
+    for line in netlist_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise RouteError(f"{path} holds no subcircuit {cell}")
+
+
+def netlist_lines(path):
+    try:
+        return extracted.logical_lines(Path(path).read_text())
+    except extracted.NetlistError as error:
+        raise RouteError(f"{path}: {error}") from None
+
+
+def rewrite(raw, top_name, ports, spirals, orders):
+    """The netlist as the route hands it on: the schematic's port order and each spiral as inductor2."""
+    by_cell = {spiral.cell: spiral for spiral in spirals}
+    found = {name: 0 for name in by_cell}
+    out, inside, seen_top = [], False, False
+    for line in netlist_lines(raw):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if words[1] != top_name or seen_top:
+                raise RouteError(f"{raw}: unexpected subcircuit {words[1]}")
+            if sorted(words[2:]) != sorted(ports):
+                raise RouteError(f"{raw}: ports {words[2:]} are not the schematic's {ports}")
+            seen_top, inside = True, True
+            out.append(f".subckt {top_name} {' '.join(ports)}")
+        elif keyword == ".ends":
+            inside = False
+            out.append(".ends")
+        elif keyword == ".end":
+            continue
+        elif not inside:
+            raise RouteError(f"{raw}: {line!r} lies outside the subcircuit")
+        elif keyword[0] in "rc":
+            if "$" in words:
+                words = words[:words.index("$")]
+            if len(words) != 4:
+                raise RouteError(f"{raw}: cannot read {line!r}")
+            out.append(" ".join(words))
+        elif keyword[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            if model in by_cell:
+                if len(nodes) != 3:
+                    raise RouteError(f"{raw}: spiral call {line!r} has {len(nodes)} nodes, not 3")
+                found[model] += 1
+                named = dict(zip(orders[model], nodes))
+                instance = netlist.Instance(words[0], (named["LA"], named["LB"], named["SUB"]), MODEL,
+                                            by_cell[model].parameters())
+                out.append(instance.line())
+            else:
+                out.append(line)
+        else:
+            raise RouteError(f"{raw}: cannot read {line!r}")
+    if not seen_top:
+        raise RouteError(f"{raw} holds no subcircuit {top_name}")
+    missing = [name for name, count in found.items() if count == 0]
+    if missing:
+        raise RouteError(f"{raw}: Magic wrote no call of the spiral {', '.join(missing)}")
+    return out
+
+
+def extract(cell, gds_dir=GDS, schematic_dir=SCHEMATIC, out=OUT):
+    """Runs the route on one cell and returns the path of its netlist."""
+    gds_dir, schematic_dir, out = Path(gds_dir), Path(schematic_dir), Path(out)
+    source = gds_dir / f"{cell}.gds"
+    schematic = schematic_dir / f"{cell}.spice"
+    for path in (source, schematic):
+        if not path.is_file():
+            raise RouteError(f"no {path}")
+    folder = (out / cell).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.iterdir():
+        stale.unlink()
+    target = out / f"{cell}.spice"
+    target.unlink(missing_ok=True)
+
+    spirals = device_view(source, cell, folder / "device_view.gds")
+    run_magic(folder, magic_script("device_view.gds", cell, spirals, "magic.spice"))
+    orders = {spiral.cell: port_order(folder / f"{spiral.cell}.ext") for spiral in spirals}
+    raw = folder / "magic.spice"
+    if not raw.is_file():
+        raise RouteError(f"Magic wrote no netlist for {cell}; see {folder}/extract.log")
+    lines = rewrite(raw, cell, schematic_ports(schematic, cell), spirals, orders)
+    header = (f"* {target}, written by python3 -m guardtile.pex from Magic's extraction of {source}, "
+              f"with {', '.join(spiral.cell for spiral in spirals)} as {MODEL}")
+    target.write_text("\n".join([header, *lines]) + "\n")
+    return target
+
+
+def extract_logged(cell):
+    start = time.perf_counter()
+    try:
+        path = extract(cell)
+    except RouteError as error:
+        return cell, None, str(error), time.perf_counter() - start
+    return cell, path, "", time.perf_counter() - start
+
+
+def main(argv):
+    """Extracts the cells named, or every cell of the set that the route serves, one Magic run per core."""
+    from guardtile import cellset
+    cells = argv[1:] or cellset.own_extraction()
+    workers = max(1, min(len(cells), len(os.sched_getaffinity(0))))
+    with multiprocessing.Pool(workers) as pool:
+        results = pool.map(extract_logged, cells, chunksize=1)
+    failed = 0
+    for cell, path, error, seconds in results:
+        if path is None:
+            failed += 1
+            print(f"pex FAIL {cell}: {error}", file=sys.stderr)
+        else:
+            print(f"pex {cell}: {path} in {seconds:.1f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

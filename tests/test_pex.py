@@ -1,0 +1,349 @@
+"""The project's extraction route for cells that hold spirals (guardtile.pex), on the spirals' test cells.
+
+The route's netlist must hold each spiral as one call of inductor2 with the
+drawn w, s, d, nr_r and lead, and it must keep the wiring that Magic finds
+outside the IND markers while leaving the winding to the model, so that the
+spiral's own metal is counted once. Two deliberate test bugs, applied to a
+copy of the package, show that these tests fail when the spiral's call or
+the wiring capacitance is lost.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from guardtile import cellset, extracted, netlist, pex, spice, tech
+from guardtile.primitives.rfnmos import rfnmos
+from guardtile.primitives.spiral import spiral
+from guardtile.spiral import MARGIN, Outline, PiModel
+from guardtile.testcells import spiral_gate
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "pex"
+FAULTS = REPO / "tests" / "faults"
+TEST_CELLS = [arguments for primitive, arguments in cellset.CELLS if primitive is spiral_gate]
+THREE_TURNS = dict(w=6.0, s=2.0, d=60.0, turns=3)
+CALL = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+inductor2\s+(.*)$", re.MULTILINE)
+
+
+def write_cell(cell, folder):
+    cell.write_gds(folder / "build" / "gds" / f"{cell.name}.gds")
+    cell.write_spice(folder / "build" / "netlist" / f"{cell.name}.spice")
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    """Draws a test cell and runs the route on it once; returns (cell, netlist path, run folder)."""
+    done = {}
+
+    def run(arguments):
+        cell = spiral_gate(**arguments)
+        if cell.name not in done:
+            folder = tmp_path_factory.mktemp("pex")
+            write_cell(cell, folder)
+            path = pex.extract(cell.name, folder / "build" / "gds", folder / "build" / "netlist",
+                               folder / "build" / "pex")
+            done[cell.name] = (cell, path, folder / "build" / "pex" / cell.name)
+        return done[cell.name]
+
+    return run
+
+
+# ---- what the netlist holds
+
+def spiral_calls(path):
+    """Each inductor2 call as (nodes, parameters); a route that lost the spiral gives none."""
+    return [((la, lb, sub), dict(word.split("=") for word in rest.split()))
+            for _, la, lb, sub, rest in CALL.findall(Path(path).read_text())]
+
+
+def check_spiral_call(path, arguments, lead=20.0):
+    """The netlist holds the spiral exactly once, between IN and G over VSS, with its drawn sizes and leads."""
+    calls = spiral_calls(path)
+    assert len(calls) == 1, f"{path} holds {len(calls)} calls of inductor2"
+    nodes, parameters = calls[0]
+    assert nodes == ("IN", "G", "VSS")
+    drawn = {"w": arguments["w"], "s": arguments["s"], "d": arguments["d"], "lead": lead}
+    expected = {key: netlist.format_value(netlist.Micron(value)) for key, value in drawn.items()}
+    expected["nr_r"] = str(arguments["turns"])
+    assert parameters == expected
+
+
+@pytest.mark.parametrize("arguments", TEST_CELLS, ids=lambda arguments: f"{arguments['turns']}t")
+def test_each_spiral_is_its_model_with_its_leads(routed, arguments):
+    _, path, _ = routed(arguments)
+    check_spiral_call(path, arguments)
+    first = path.read_text().splitlines()[0]
+    assert first.startswith(f"* {path}, written by python3 -m guardtile.pex")
+
+
+def test_ports_follow_the_schematic(routed):
+    cell, path, _ = routed(THREE_TURNS)
+    ports, _ = extracted.read(path, cell.name)
+    assert ports == cell.subckt.ports
+
+
+@pytest.mark.parametrize("arguments", [
+    *[arguments | dict(lead=20.0) for _, arguments in cellset.CELLS if _ is spiral],
+    dict(w=6.0, s=2.0, d=60.0, turns=3, lead=35.0),
+    dict(w=5.0, s=5.0, d=71.55, turns=2, lead=100.0),
+], ids=str)
+def test_measure_reads_the_drawn_geometry(arguments):
+    cell = spiral(**arguments)
+    outline = Outline.from_um(arguments["w"], arguments["s"], arguments["d"], arguments["turns"], arguments["lead"])
+    device = pex.measure(cell.top)
+    assert (device.w, device.s, device.d, device.turns, device.lead) == (
+        outline.w, outline.s, outline.d, outline.turns, outline.lead)
+
+
+# ---- the winding counted once
+
+def net_capacitance_ff(path, cell, net):
+    """Capacitance from a net (with its pieces) to every other node, 0 where no capacitor touches it."""
+    _, elements = extracted.read(path, cell)
+    try:
+        return extracted.capacitance(elements, net) * 1e15
+    except extracted.NetlistError as error:
+        if "no capacitor joins" in str(error):
+            return 0.0
+        raise
+
+
+def total_capacitance_ff(path, cell):
+    _, elements = extracted.read(path, cell)
+    return sum(item.value for item in elements if item.name.upper().startswith("C")) * 1e15
+
+
+@pytest.fixture(scope="module")
+def wiring(routed):
+    """Magic's extraction of the same device view with the spiral taken out: the wiring outside the marker."""
+    cell, _, folder = routed(THREE_TURNS)
+    layout = kdb.Layout()
+    layout.read(str(folder / "device_view.gds"))
+    top = layout.cell(cell.name)
+    for instance in list(top.each_inst()):
+        instance.delete()
+    layout.cleanup([top.cell_index()])
+    bare = folder.parent / "wiring"
+    bare.mkdir()
+    layout.write(str(bare / "wiring.gds"))
+    pex.run_magic(bare, pex.magic_script("wiring.gds", cell.name, [], "magic.spice"))
+    text = (bare / "magic.spice").read_text()
+    body = "\n".join(re.sub(r"\s\$.*$", "", line) for line in text.splitlines())
+    (bare / "wiring.spice").write_text(body + "\n")
+    return bare / "wiring.spice"
+
+
+def check_counted_once(path, wiring_path, cell):
+    """IN and G carry the wiring outside the marker and nothing of the winding, whose oxide capacitance is in
+    the model; the whole netlist keeps the wiring that Magic finds outside the marker."""
+    half_oxide = PiModel.of(cell.params["w"], cell.params["s"], cell.params["d"], cell.params["turns"],
+                            cell.params["lead"]).oxide_capacitance * 1e15 / 2
+    for net in ("IN", "G"):
+        routed_ff = net_capacitance_ff(path, cell.name, net)
+        outside_ff = net_capacitance_ff(wiring_path, cell.name, net)
+        assert abs(routed_ff - outside_ff) < 0.05 * half_oxide, (
+            f"{net}: {routed_ff:.3f} fF in the route's netlist, {outside_ff:.3f} fF of wiring outside the "
+            f"marker, against half the oxide capacitance of {half_oxide:.2f} fF")
+    routed_total, outside_total = total_capacitance_ff(path, cell.name), total_capacitance_ff(wiring_path, cell.name)
+    assert spice.agree(routed_total, outside_total, 0.05), (
+        f"the route keeps {routed_total:.2f} fF of the {outside_total:.2f} fF of wiring outside the marker")
+
+
+def test_the_winding_is_counted_once(routed, wiring):
+    cell, path, _ = routed(THREE_TURNS)
+    check_counted_once(path, wiring, cell)
+    # where the model's oxide capacitance would sit if the winding were extracted as well
+    assert PiModel.of(6.0, 2.0, 60.0, 3, 20.0).oxide_capacitance * 1e15 / 2 > 20.0
+
+
+# ---- the deliberate test bugs, each on a copy of the package
+
+def route_on_copy(tmp_path, patch, arguments):
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "guardtile", copy / "guardtile", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    cell = spiral_gate(**arguments)
+    write_cell(cell, copy)
+    environment = dict(os.environ, PYTHONPATH=str(copy), PYTHONDONTWRITEBYTECODE="1")
+    result = subprocess.run([sys.executable, "-m", "guardtile.pex", cell.name], cwd=copy, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return cell, copy / "build" / "pex" / f"{cell.name}.spice"
+
+
+def test_a_route_that_drops_the_spiral_fails(tmp_path):
+    _, path = route_on_copy(tmp_path, "pex_drops_spiral.patch", THREE_TURNS)
+    with pytest.raises(AssertionError, match="holds 0 calls of inductor2"):
+        check_spiral_call(path, THREE_TURNS)
+
+
+def test_a_route_that_drops_the_capacitance_fails(tmp_path, wiring):
+    cell, path = route_on_copy(tmp_path, "pex_drops_capacitance.patch", THREE_TURNS)
+    with pytest.raises(AssertionError, match="fF"):
+        check_counted_once(path, wiring, cell)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("route_without_lead.spice", "assert"),
+    ("route_other_lead.spice", "assert"),
+    ("route_two_spirals.spice", "holds 2 calls of inductor2"),
+])
+def test_a_netlist_without_the_drawn_spiral_fails(name, message):
+    with pytest.raises(AssertionError, match=message):
+        check_spiral_call(CASES / name, THREE_TURNS)
+
+
+# ---- refusals
+
+@pytest.fixture(scope="module")
+def gds_cases(tmp_path_factory):
+    """Layouts the route must refuse, each written to its own GDS."""
+    folder = tmp_path_factory.mktemp("refused")
+    cases = {}
+
+    bare = spiral(**THREE_TURNS)
+    bare.write_gds(folder / "bare.gds")
+    cases["bare"] = (folder / "bare.gds", bare.name)
+
+    device = rfnmos(nf=2, wf=2.0)
+    device.write_gds(folder / "device.gds")
+    cases["device"] = (folder / "device.gds", device.name)
+
+    inside = spiral_gate(**THREE_TURNS)
+    inside.box("Metal3", -5000, -5000, 5000, 5000)
+    inside.write_gds(folder / "inside.gds")
+    cases["inside"] = (folder / "inside.gds", inside.name)
+
+    nested = spiral_gate(**THREE_TURNS)
+    outer = nested.__class__.new("nested", ("IN", "G", "D", "S", "VSS"))
+    outer.place(nested, 0, 0)
+    outer.write_gds(folder / "nested.gds")
+    cases["nested"] = (folder / "nested.gds", "nested")
+    return cases
+
+
+@pytest.mark.parametrize("case, message", [
+    ("bare", "is a spiral itself"),
+    ("device", "holds no spiral"),
+    ("inside", "Metal3 of the top cell lies inside the IND marker of spiral_3t_w6_s2_d60"),
+    ("nested", "holds a spiral below it"),
+])
+def test_layouts_the_route_cannot_serve_are_refused(tmp_path, gds_cases, case, message):
+    source, top = gds_cases[case]
+    with pytest.raises(pex.RouteError, match=message):
+        pex.device_view(source, top, tmp_path / "view.gds")
+    assert not (tmp_path / "view.gds").exists()
+
+
+def test_a_missing_cell_or_file_is_refused(tmp_path, gds_cases):
+    source, _ = gds_cases["device"]
+    with pytest.raises(pex.RouteError, match="holds no cell nothere"):
+        pex.device_view(source, "nothere", tmp_path / "view.gds")
+    with pytest.raises(pex.RouteError, match="no .*nothere.gds"):
+        pex.extract("nothere", tmp_path, tmp_path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("change, message", [
+    ("one_lead", "two leads outside its marker, not 1"),
+    ("two_markers", "one IND marker, not 2"),
+    ("no_winding", "no TopMetal2 inside the IND marker"),
+    ("lead_short", "the leads differ"),
+])
+def test_a_spiral_that_cannot_be_read_is_refused(change, message):
+    cell = spiral(**THREE_TURNS)
+    top = cell.top
+    metal = top.shapes(cell.layer("TopMetal2"))
+    marker = pex.layer_region(top, "IND")
+    leads = kdb.Region(metal) - marker
+    left = [piece for piece in leads.each() if piece.bbox().left < 0][0].bbox()
+    right = [piece for piece in leads.each() if piece.bbox().left > 0][0].bbox()
+    if change == "one_lead":
+        region = kdb.Region(metal) - kdb.Region(left)
+        metal.clear()
+        metal.insert(region)
+    elif change == "two_markers":
+        top.shapes(cell.layer("IND")).insert(kdb.Box(200000, 200000, 210000, 210000))
+    elif change == "no_winding":
+        region = kdb.Region(metal) - marker
+        metal.clear()
+        metal.insert(region)
+    elif change == "lead_short":
+        region = kdb.Region(metal) - kdb.Region(kdb.Box(right.left, right.bottom, right.right, right.bottom + 1000))
+        metal.clear()
+        metal.insert(region)
+    with pytest.raises(pex.RouteError, match=message):
+        pex.measure(top)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("magic_no_spiral.spice", "Magic wrote no call of the spiral coil"),
+    ("magic_garbled.spice", "cannot read 'Q1"),
+    ("magic_other_ports.spice", r"ports \['VSS', 'IN', 'G', 'DRAIN'\] are not the schematic's"),
+    ("magic_two_nodes.spice", "spiral call .* has 2 nodes, not 3"),
+    ("magic_short_line.spice", "cannot read 'C2 IN VSS'"),
+    ("missing.spice", "No such file"),
+])
+def test_a_garbled_or_incomplete_magic_netlist_fails(name, message):
+    coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
+    with pytest.raises((pex.RouteError, FileNotFoundError), match=message):
+        pex.rewrite(CASES / name, "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]})
+
+
+def test_a_magic_netlist_is_rewritten_with_the_model_and_the_schematic_ports():
+    coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
+    lines = pex.rewrite(CASES / "magic.spice", "top", ["IN", "G", "D", "VSS"], [coil],
+                        {"coil": pex.port_order(CASES / "coil.ext")})
+    assert lines[0] == ".subckt top IN G D VSS"
+    assert lines[1] == "Xcoil_0 IN G VSS inductor2 w=6u s=2u d=60u nr_r=3 lead=20u"
+    assert "C1 G.n0 VSS 0.5f" in lines
+    assert lines[-1] == ".ends"
+
+
+@pytest.mark.parametrize("name, order", [
+    ("coil.ext", ["SUB", "LA", "LB"]),
+    ("coil_reordered.ext", ["LB", "LA", "SUB"]),
+])
+def test_the_spiral_ports_are_read_in_index_order(name, order):
+    assert pex.port_order(CASES / name) == order
+
+
+@pytest.mark.parametrize("name, message", [
+    ("coil_other_ports.ext", r"the spiral's ports are \['BULK', 'LA', 'LB'\]"),
+    ("nothere.ext", "Magic wrote no nothere.ext"),
+])
+def test_spiral_ports_that_cannot_be_read_fail(name, message):
+    with pytest.raises(pex.RouteError, match=message):
+        pex.port_order(CASES / name)
+
+
+def test_magic_that_stops_or_is_missing_fails(tmp_path, monkeypatch):
+    with pytest.raises(pex.RouteError, match="did not finish its script"):
+        pex.run_magic(tmp_path, pex.magic_script("nothere.gds", "top", [], "out.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(pex.RouteError, match="Magic's set-up for the kit is missing"):
+        pex.run_magic(tmp_path, "quit -noprompt\n")
+
+
+# ---- the spec rows' figures against a second computation
+
+def test_the_spiral_bench_agrees_with_the_model(routed, tmp_path):
+    """L and Q from the bench on the route's netlist at TT and 27 C against -1/Y12 of PiModel, which shares
+    no code with ngspice; the extracted wiring may add 1%."""
+    cell, path, _ = routed(THREE_TURNS)
+    bench = (REPO / "benches" / "spiral.sp").read_text().splitlines()
+    deck = [bench[0], *spice.corner_lines("tt", 27.0), f".include {REPO / 'models' / 'inductor2.spice'}",
+            f".include {path}", *bench[1:]]
+    found = spice.run("\n".join(deck) + "\n", tmp_path / "run", ["l_nh", "q_24ghz"])
+    model = PiModel.of(6.0, 2.0, 60.0, 3, 20.0)
+    series = -1 / model.admittance(24e9, 27.0)[0][1]
+    assert spice.agree(found["l_nh"], series.imag / (2 * math.pi * 24e9) * 1e9, 0.01)
+    assert spice.agree(found["q_24ghz"], series.imag / series.real, 0.02)
