@@ -20,7 +20,7 @@ has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 onwards were found while building the
 primitives.
 
-Status is given as of step 3a in the architecture's section Order of work. A
+Status is given as of step 3b in the architecture's section Order of work. A
 row is covered when its test runs in CI now. An open row names the step that
 brings its test, and for C1 to C5 also the part that carries the fix.
 
@@ -81,7 +81,9 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - covered. ``tests/test_spiral.py`` runs the deck's extraction on the
        four spirals of the cell set (one to four turns, two and three turns
        with the same 104 um outline) and reads w, s, d and nr_r back to
-       1 nm.
+       1 nm. Since step 3b ``signoff``'s LVS of each spiral's test cell
+       runs the same deck, and ``doc/spiral.md`` states where the L_S short
+       fault of step 6 is to be drawn.
    * - R4
      - For nf = 16 and wf = 2 um the strip reads S G1 X G2 D G2 X G1 S, so
        each M1 finger has a separate middle island. The layout holds 32 devices
@@ -140,13 +142,15 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - The pi model's resistors carry the temperature coefficient of
        aluminium, as a square root in the skin regime. The datasheet prints
        Q at 27 and 125 C.
-     - A pytest case simulates ``models/inductor2.lib`` in ngspice at 27 and
+     - A pytest case simulates ``models/inductor2.spice`` in ngspice at 27 and
        125 C and compares the resistance ratio with the hand value.
      - covered. ``tests/test_spiral_model.py`` runs the library in ngspice
        at 27 and 125 C. The series resistance at 24 GHz rises by the square
        root of 1.346 within 2%, with aluminium's coefficient of 0.00353 per K
        from the kit's ngspice library. The model's Q at 27 and 125 C is in
-       the README until the datasheet comes.
+       ``doc/spiral.md`` as an assumption until the datasheet comes, and the
+       ``spiral_q`` row holds the extracted three-turn test cell at 15 or
+       more (16.70 at 125 C on commit b558845).
    * - R9
      - ``signoff`` keeps the schematic's rfmode when it extracts, and the
        extracted gate resistance is then the model card's, not the layout's.
@@ -422,6 +426,28 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        and its pending row was dropped.
      - every ``signoff`` DRC
      - covered by ``signoff``
+   * - S8
+     - Magic, with which ``signoff`` extracts, has no inductor device and
+       reads a spiral as a wire that shorts LA to LB, so ``signoff`` refuses
+       to extract any cell that holds a spiral and asks for the project's
+       own netlist. klayout-pex, the other route the plan named, ran on the
+       three-turn test cell but wrote the spiral as ``inductor`` with no
+       lead and the fingers without ``rfmode=1``, and asked for newer
+       KLayout and Magic than the machine has.
+     - high
+     - The project's route ``python3 -m guardtile.pex``: Magic with each
+       spiral cell as a primitive device, its winding inside the IND marker
+       removed and its parameters measured from the drawing, by ``signoff``'s
+       own "rc" commands, each call renamed ``inductor2`` with its lead. Each
+       spiral of the set is signed off in a test cell beside an ``rfnmos``,
+       with the rows ``spiral_l`` and ``spiral_q`` on the three-turn one.
+     - ``tests/test_pex.py`` (every spiral's call with its drawn sizes and
+       lead, the winding counted once against Magic's extraction of the
+       wiring alone, two deliberate test bugs that drop the spiral's call
+       and the capacitance, the refusals), and ``signoff run
+       signoff/cells.toml``, whose LVS and extraction pass the four test
+       cells on commit b558845.
+     - covered
 
 What held
 ---------

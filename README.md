@@ -7,8 +7,8 @@ parameters, so the layout, the netlist and the model agree by construction.
 The LNA is meant to show this by meeting its specification on the extracted
 netlist over corners and mismatch, clean in DRC and LVS.
 
-Eight primitives are drawn now. The LNA and its bias reference come in later
-steps, and the spiral is drawn and modelled but not yet signed off.
+Eight primitives are drawn now, and the spiral is signed off in test cells
+beside an `rfnmos`. The LNA and its bias reference come in later steps.
 
 | primitive | parameters | ports | devices in the subcircuit |
 |---|---|---|---|
@@ -18,7 +18,7 @@ steps, and the spiral is drawn and modelled but not yet signed off.
 | `cmim_array` | rows, cols, w, l | PLUS MINUS | one `cap_cmim` for each unit with the unit's w and l, top plate first |
 | `rppd_string` | segments, w, l | A B | one `rppd` for each segment with w, l and b = 0, in series through the strap nodes |
 | `guard_ring` | box, width, kind | RING | none |
-| `spiral` | w, s, d, turns, lead | LA LB SUB | one `inductor2` with w, s, d, nr_r and lead, modelled by `models/inductor2.lib` |
+| `spiral` | w, s, d, turns, lead | LA LB SUB | one `inductor2` with w, s, d, nr_r and lead, modelled by `models/inductor2.spice` |
 | `shield_line` | length, width, layer, shield | A B GND | none; its model view is a lumped RLC ladder |
 
 No subcircuit carries `m=`: every finger and every unit is its own instance,
@@ -204,7 +204,7 @@ nr_r back to 1 nm, among them a two-turn and a three-turn spiral with the same
 104 um outline. The deck leaves the metal inside the marker out of its
 connectivity, so the own check `spiral_path` below traces it instead.
 
-The kit has no inductor model, so `models/inductor2.lib` holds ours, a pi
+The kit has no inductor model, so `models/inductor2.spice` holds ours, a pi
 model written as `.param` formulas of w, s, d, nr_r and lead, and
 `[spice] include` in both configurations hands it to every simulation.
 `python3 -m guardtile.spiral` writes it from the same formulas as the Python
@@ -270,16 +270,41 @@ expression of the same paper, the leads add within 15% of a two-wire line
 between 20 and 60 um, and ngspice's series resistance rises from 27 to 125 C
 by the square root of 1.346 within 2% at 24 GHz. A fresh fit of the ladder
 must agree with the committed one, and the committed library must be what the
-generator writes now. `signoff`'s `[[rebuilt]]` check would compare the two,
-but it reads every `.lib` as Liberty and refuses this one, so that test stands
-in (the `tool:` row `cells:rebuilt:models/inductor2.lib`).
+generator writes now, which `signoff`'s `[[rebuilt]]` check also compares
+with the copy that `make build` writes. The library was named `.lib` before,
+which `signoff` reads as Liberty and refused, hence `.spice`.
+
+### Test cells and the extraction route
+
+Magic, which `signoff` extracts with, has no inductor device and reads a
+spiral as a wire from LA to LB, so a cell that holds a spiral takes its
+extracted netlist from the project's own route, `python3 -m guardtile.pex`,
+which `make build` runs and `signoff/cells.toml` names as each such cell's
+`extracted`. The route measures every spiral cell from its drawing (nr_r and
+d as the kit's deck reads them, w, s and the lead from the leads below the
+marker), removes the winding inside the IND marker from a copy of the
+layout, flattens every other subcell, and has Magic extract resistance and
+capacitance with each spiral cell as a primitive device, by `signoff`'s own
+commands for an "rc" netlist. Each spiral's call is then renamed `inductor2`
+with w, s, d, nr_r and lead. The winding, its leads and their oxide
+capacitance stay in the model alone. `doc/spiral.md` gives the route, why
+klayout-pex was not kept, and the Q that the model assumes.
+
+`guardtile/testcells.py` draws the test cell `spiral_gate`: a spiral whose
+lead LB drops through a via stack (`guardtile/primitives/via_stack.py`,
+every metal from Metal2 to TopMetal2 over the lead's foot) to a Metal2 line
+onto the gate of an 8 x 4 um `rfnmos` below, as L_G feeds M1. LA is the port
+IN, and a Metal1 strap joins the spiral's substrate ring to the device's
+bulk ring as VSS. The set holds one test cell for each of the four spirals,
+and `signoff` judges their DRC, LVS (by the kit's KLayout deck, which knows
+`inductor2`) and the route's netlists.
 
 ## Set-up
 
 Two commands, from the repository's root on a machine with the tools below:
 
 ```
-make          # builds every layout and netlist, then runs signoff on each configuration
+make          # builds every layout and netlist and the spiral test cells' own extraction, then runs signoff on each configuration
 make test     # builds, runs the own checks and pytest, runs both signoff configurations whole, prints the open rows
 ```
 
@@ -301,15 +326,11 @@ begin with `tool:`).
 
 | configuration | contents | verdict now |
 |---|---|---|
-| `signoff/cells.toml` | the primitives of `guardtile/cellset.py` other than the spirals, with their own rows and the guard ring faults, and the spiral model compared with its generator | OPEN, on `tool:` rows only |
+| `signoff/cells.toml` | the cells of `guardtile/cellset.py` other than the bare spirals, which are judged in their test cells, with their own rows, the guard ring faults, and the spiral model compared with its generator | OPEN, on `tool:` rows only |
 | `signoff/lna24.toml` | the LNA's locked specification, with no schematic or layout yet | OPEN |
 
-The spirals are drawn, modelled and traced but not in `signoff/cells.toml`
-yet: `signoff` cannot extract an `inductor2` with Magic, so the project's own
-extraction route and a test cell with a spiral beside an `rfnmos` come next,
-and the row `guardtile:cell:spiral` holds that open. The cell set is not
-signed off either, because `signoff` cannot judge two of its primitives
-whole. Its LVS refuses a schematic that holds no device ("the
+The cell set is not signed off, because `signoff` cannot judge two of its
+primitives whole. Its LVS refuses a schematic that holds no device ("the
 schematic holds no device"), which a guard ring and a shield line never hold,
 and it will not extract a cell whose two ports are one net ("the ports A and B
 are shorted"), which a line with a port at each end always is. The kit's
@@ -329,8 +350,9 @@ The rows of `signoff/cells.toml` are measured by our benches on the
 extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. Passives
 follow the transistors as in the LNA's specification, so SS takes the kit's
 wcs resistors and capacitors and FF its bcs ones. The worst points below come
-from `signoff run signoff/cells.toml` on commit d219a95, and those of
-`cascode_mag` and `cascode_cfb` from the same command on commit ca64db9.
+from `signoff run signoff/cells.toml` on commit d219a95, those of
+`cascode_mag` and `cascode_cfb` from the same command on commit ca64db9, and
+those of `spiral_l` and `spiral_q` from it on commit b558845.
 
 | row | bench | worst point | limit |
 |---|---|---|---|
@@ -342,6 +364,8 @@ from `signoff run signoff/cells.toml` on commit d219a95, and those of
 | `rppd_r` | DC resistance, six segments of 0.5 x 10 um | 28.12 kohm at FF, -40 C (35.05 kohm at SS, 125 C) | 20 to 100 kohm |
 | `guard_ring_c` | capacitance of the ntap ring around a 40 x 20 um box to the substrate | 8.65 fF at every corner | at most 10 fF |
 | `shield_line_c` | capacitance at 1 MHz of the 50 x 10 um line to its shield | no value: the cell cannot be extracted | 3.8 to 8.8 fF |
+| `spiral_l` | inductance at 24 GHz from -1/Y12 between IN and G of the three-turn spiral's test cell | 1.172 nH at 125 C (1.156 nH at -40 C) | 1.126 to 1.196 nH |
+| `spiral_q` | Im / Re of the same -1/Y12 | 16.70 at 125 C (22.25 at -40 C) | at least 15 |
 
 The two bias rows, which hold each bench of `rfnmos_ft` and `cascode_mag` at
 its current, are met within 0.01%. The gain bench gives the stability factor
@@ -402,6 +426,7 @@ simulation in pytest.
 | `rppd_r` | 260 ohm/sq over the card's widened width, 35 ohm um at each end of a segment, one 15 ohm contact at each head and the straps (31.49 kohm); the extracted string gives 31.38 kohm | `tests/test_passive_benches.py` |
 | `guard_ring_c` | the Metal1 fringe of the ring's 246 um of edges, 38 aF/um from the interconnect file, within 20% | `tests/test_hand_values.py` |
 | `shield_line_c` | no extracted value; the model view's inductance per length is compared with Hammerstad and Jensen's line | `tests/test_shield_line.py` |
+| `spiral_l`, `spiral_q` | -1/Y12 of `PiModel` at 24 GHz, which shares no code with ngspice, within 1% and 2% on the route's netlist (1.163 nH and 19.41 against 1.161 nH and 19.43) | `tests/test_pex.py` |
 
 `signoff/lna24.limits.toml` and `signoff/pending` are copies of the locked
 specification. The limits copy is never edited, and rows leave the pending
@@ -478,7 +503,9 @@ spiral, a garbled GDS and a missing file.
 `make rules`, which `make test` runs after the build, judges every cell of
 `guardtile/cellset.py` in `build/gds` with `rings` and `latchup`, `rings` with
 `--net B` because every device primitive labels its own ring B, and every
-spiral of the set with `spiral_path` as well. It prints one line for each cell
+spiral of the set with `spiral_path` as well. The spirals' test cells are
+judged by `rings` with `--net VSS`, the net of their rings, and by all three
+checks. It prints one line for each cell
 and check and fails when any check fails or a GDS is missing. On commit
 d219a95 `rings` and `latchup` took 0.10 s over the 28 cells, and 0.01 s on
 the slowest cell (`cascode_16x2`). `make bench` times them on a 64-finger
@@ -505,18 +532,22 @@ copy of the project.
 | `guardtile/netlist.py` | subcircuits and instances written as SPICE |
 | `guardtile/tiler.py` | fingers on a shared strip, rows and columns |
 | `guardtile/primitives/` | one module for each primitive |
-| `guardtile/extracted.py` | reads the netlists that `signoff extract` writes |
+| `guardtile/extracted.py` | reads the netlists that `signoff extract` and `guardtile.pex` write |
+| `guardtile/testcells.py` | test cells that place primitives together, as the LNA joins them |
+| `guardtile/pex.py` | the project's extraction route for cells that hold spirals |
 | `guardtile/cellset.py` | the cells that `make` builds |
-| `guardtile/spiral.py` | the spiral's geometry, its pi model and the writer of `models/inductor2.lib` |
+| `guardtile/spiral.py` | the spiral's geometry, its pi model and the writer of `models/inductor2.spice` |
 | `guardtile/rules/` | the own checks `rings`, `latchup` and `spiral_path`, and the driver that `make rules` runs |
-| `models/inductor2.lib` | the spiral model, written by `python3 -m guardtile.spiral` and committed; `make build` writes it again to `build/model/` for `[[rebuilt]]` |
+| `models/inductor2.spice` | the spiral model, written by `python3 -m guardtile.spiral` and committed; `make build` writes it again to `build/model/` for `[[rebuilt]]` |
 | `benches/` | ngspice decks and commands that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |
 | `tests/` | pytest suites, the layouts and stack files that they read in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the CI stage times |
+| `doc/` | the design review table, the spiral note and the CI stage times |
 
 `make bench` times the generators on one core: a 64-finger cascode, a
 three-turn spiral and the whole cell set, drawn and written to GDS and SPICE,
-and `rings` and `latchup` on the cascode. A three-turn spiral (w = 6 um,
-s = 2 um, d = 60 um) takes 0.051 s, against a goal of 1 s (`make bench` on
-commit e659d35).
+`rings` and `latchup` on the cascode, and the extraction route on the
+three-turn spiral's test cell. A three-turn spiral (w = 6 um, s = 2 um,
+d = 60 um) takes 0.051 s, against a goal of 1 s (`make bench` on commit
+e659d35), and the route 3.97 s on its test cell, against a goal of
+2 minutes (`make bench` on commit b558845).
