@@ -108,14 +108,16 @@ class Cell:
         """Places another cell's layout as an instance at (x, y) nm and returns its ports moved there.
 
         The child's subcircuit is written before this cell's own, so the
-        schematic holds every subcircuit that its instances name.
+        schematic holds every subcircuit that its instances name. A child
+        placed again becomes a second instance of the same cell.
         """
         if not (tech.on_grid(x) and tech.on_grid(y)):
             raise ValueError(f"{self.name}: {child.name} placed at {x},{y} nm, off the 5 nm grid")
-        if self.layout.has_cell(child.name):
-            raise ValueError(f"{self.name}: {child.name} is placed twice; place one cell once")
-        target = self.layout.create_cell(child.name)
-        target.copy_tree(child.top)
+        # a cell's name follows from its parameters, so a second placement repeats the first cell
+        target = self.layout.cell(child.name)
+        if target is None:
+            target = self.layout.create_cell(child.name)
+            target.copy_tree(child.top)
         self.top.insert(kdb.CellInstArray(target.cell_index(), kdb.Trans(kdb.Point(x, y))))
         for subckt in [*child.children, child.subckt]:
             if all(known.name != subckt.name for known in self.children):

@@ -1,3 +1,5 @@
+"""Via stacks, the placement of one cell in another, and the test cell that joins a spiral to a gate."""
+
 import pytest
 
 from guardtile import tech
@@ -46,15 +48,16 @@ def test_a_stack_narrower_than_its_top_metal_is_refused(box, top, message):
         via_stack.draw(fresh(), box, "Metal2", top)
 
 
-def test_placed_ports_move_with_the_cell_and_a_second_placement_is_refused():
+def test_placed_ports_move_with_the_cell_and_a_second_placement_repeats_it():
     parent = Cell.new("parent", ("G",))
     device = rfnmos(nf=2, wf=2.0)
     ports = parent.place(device, 1000, -2000)
     x0, y0, x1, y1 = device.ports["G"].box
     assert ports["G"].box == (x0 + 1000, y0 - 2000, x1 + 1000, y1 - 2000)
+    parent.place(device, 20000, 0)
     assert [subckt.name for subckt in parent.children] == [device.name]
-    with pytest.raises(ValueError, match="placed twice"):
-        parent.place(device, 0, 0)
+    assert parent.top.child_instances() == 2
+    assert parent.layout.cells() == 2
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         Cell.new("other", ("G",)).place(device, 1002, 0)
 
