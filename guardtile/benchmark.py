@@ -3,7 +3,6 @@ and the project's extraction of the 3-turn spiral's test cell."""
 
 import tempfile
 import time
-
 from pathlib import Path
 
 from guardtile import build, pex

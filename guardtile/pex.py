@@ -103,11 +103,11 @@ def measure(cell):
     if left.top != box.bottom or right.top != box.bottom:
         raise RouteError(f"{cell.name}: a lead does not leave the marker at its bottom edge")
     w, s = left.width(), right.left - left.right
-    outer = 2 * inside.bbox().top - centre_y2
-    bottom2 = centre_y2 - 2 * inside.bbox().top
-    lead = (bottom2 - 2 * left.bottom) // 2
+    top = inside.bbox().top
+    outer = 2 * top - centre_y2
+    lead = centre_y2 - top - left.bottom
     d = outer - 2 * turns * w - 2 * (turns - 1) * s
-    if min(w, s, d, lead) <= 0 or outer % 2:
+    if min(w, s, d, lead) <= 0:
         raise RouteError(f"{cell.name}: cannot read the spiral (w {w}, s {s}, d {d}, lead {lead} nm)")
     return SpiralDevice(cell.name, w, s, d, turns, lead)
 

@@ -126,9 +126,7 @@ VIA1_ARRAY_SPACE = 290   # V1.b1, arrays of more than 3 rows and 3 columns
 
 # Via2 to Via4 (5.20), enclosed by Metal(n) below and Metal(n+1) above
 VN_SIZE = 190            # Vn.a
-VN_SPACE = 220           # Vn.b
 VN_ARRAY_SPACE = 290     # Vn.b1, arrays of more than 3 rows and 3 columns
-VN_ENCLOSE = 5           # Vn.c
 VN_ENDCAP = 50           # Vn.c1
 
 # latch-up (7.2)

@@ -19,10 +19,10 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from guardtile import cellset, extracted, netlist, pex, spice, tech
+from guardtile import cellset, extracted, netlist, pex, spice
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.spiral import spiral
-from guardtile.spiral import MARGIN, Outline, PiModel
+from guardtile.spiral import Outline, PiModel
 from guardtile.testcells import spiral_gate
 
 REPO = Path(__file__).resolve().parents[1]
@@ -135,9 +135,8 @@ def wiring(routed):
     bare.mkdir()
     layout.write(str(bare / "wiring.gds"))
     pex.run_magic(bare, pex.magic_script("wiring.gds", cell.name, [], "magic.spice"))
-    text = (bare / "magic.spice").read_text()
-    body = "\n".join(re.sub(r"\s\$.*$", "", line) for line in text.splitlines())
-    (bare / "wiring.spice").write_text(body + "\n")
+    lines = pex.rewrite(bare / "magic.spice", cell.name, list(cell.subckt.ports), [], {})
+    (bare / "wiring.spice").write_text("\n".join(lines) + "\n")
     return bare / "wiring.spice"
 
 
