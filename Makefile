@@ -17,9 +17,10 @@ build:
 	$(PYTHON) -m guardtile.build build
 	$(PYTHON) -m guardtile.pex
 
-# the own checks on every cell that build wrote
+# the own checks on every cell that build wrote, then every bench's current against the rating of the cell it drives
 rules:
 	$(PYTHON) -m guardtile.rules build
+	$(PYTHON) -m guardtile.loads signoff/cells.toml
 
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

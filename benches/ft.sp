@@ -1,6 +1,9 @@
-fT of rfnmos_16x2 at 0.15 mA/um and 0.6 V drain
+fT of rfnmos_16x2 at 0.6 V drain
 
 Xdut d g 0 0 rfnmos_16x2
+
+* drain current of Xdut in mA, 0.15 mA/um over 16 x 2 um; python3 -m guardtile.loads holds it to the cell's rating
+.csparam load_xdut_ma = 4.8
 
 * drain at 0.6 V, an AC short
 Vd d 0 dc 0.6
@@ -11,9 +14,10 @@ Lg bias g 1e6
 Iin 0 g dc 0 ac 1
 
 .control
-* gate voltage for 4.8 mA, 0.15 mA/um over 16 x 2 um
+* gate voltage for that drain current
 dc Vg 0.3 1.2 2m
-meas dc vgs_v find v(bias) when vd#branch=-4.8e-3
+let id_a = -1e-3 * load_xdut_ma
+meas dc vgs_v find v(bias) when vd#branch=$&id_a
 set vgs = $&vgs_v
 alter Vg dc = $vgs
 op

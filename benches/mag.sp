@@ -1,6 +1,9 @@
-Maximum available gain and feedback capacitance of cascode_16x2 at 3.5 mA and 24 GHz
+Maximum available gain and feedback capacitance of cascode_16x2 at 24 GHz
 
 Xdut d g1 g2 0 0 cascode_16x2
+
+* drain current of Xdut in mA; python3 -m guardtile.loads holds it to the cell's rating
+.csparam load_xdut_ma = 3.5
 
 * supply through a choke, cascode gate at VDD
 Vdd vdd 0 dc {vdd}
@@ -18,9 +21,10 @@ Vout out 0 dc 0 ac 1 portnum 2 z0 50
 Cout out d 1
 
 .control
-* input gate voltage for 3.5 mA
+* input gate voltage for that drain current
 dc Vg1 0.3 1.2 2m
-meas dc vg1_v find v(bias) when vdd#branch=-3.5e-3
+let id_a = -1e-3 * load_xdut_ma
+meas dc vg1_v find v(bias) when vdd#branch=$&id_a
 set vg1 = $&vg1_v
 alter Vg1 dc = $vg1
 op

@@ -1,9 +1,12 @@
-Current ratio of mirror_n_1x4_w2 at 0.1 mA/um in the reference
+Current ratio of mirror_n_1x4_w2
 
 Xdut iref iout 0 0 mirror_n_1x4_w2
 
-* 0.2 mA into the diode through a sense source
-Iin 0 feed dc 0.2m
+* output current of Xdut in mA; python3 -m guardtile.loads holds it to the cell's rating
+.param load_xdut_ma = 0.8
+
+* a quarter of it into the diode through a sense source, 0.1 mA/um in the 1:4 mirror's reference
+Iin 0 feed dc {load_xdut_ma / 4 * 1e-3}
 Vref feed iref dc 0
 
 * IOUT held at the voltage of IREF, so both devices see the same drain voltage

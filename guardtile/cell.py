@@ -36,6 +36,7 @@ class Cell:
     params: dict = field(default_factory=dict)
     model: netlist.Subckt | None = None
     children: list = field(default_factory=list)
+    rating: object = None
 
     @classmethod
     def new(cls, name, ports, **params):

@@ -126,6 +126,7 @@ VIA1_ARRAY_SPACE = 290   # V1.b1, arrays of more than 3 rows and 3 columns
 
 # Via2 to Via4 (5.20), enclosed by Metal(n) below and Metal(n+1) above
 VN_SIZE = 190            # Vn.a
+VN_SPACE = 220           # Vn.b
 VN_ARRAY_SPACE = 290     # Vn.b1, arrays of more than 3 rows and 3 columns
 VN_ENDCAP = 50           # Vn.c1
 
@@ -152,6 +153,7 @@ HOT_FACTOR = 0.5
 HOT_TEMP_C = 125
 IMAX_CONT_MA = HOT_FACTOR * 0.3       # JMAXCNT, per contact
 IMAX_VIA1_MA = HOT_FACTOR * 0.4       # JMAXVIA1, per via
+IMAX_VIA2_MA = HOT_FACTOR * 0.4       # JMAXVIA2, per via
 IMAX_M2_NARROW_MA = HOT_FACTOR * 0.6  # IMAXM2, for a Metal2 line 0.2 to 0.3 um wide
 JMAX_M2_MA_UM = HOT_FACTOR * 2.0      # JMAXM2, for a Metal2 line wider than 0.3 um
 M2_NARROW = 300
@@ -172,6 +174,10 @@ def metal2_capacity_ma(width_nm):
     if width_nm <= M2_NARROW:
         return IMAX_M2_NARROW_MA
     return JMAX_M2_MA_UM * width_nm / 1000
+
+
+# Metal3 has the limits of Metal2 (IMAXM3, JMAXM3)
+metal3_capacity_ma = metal2_capacity_ma
 
 
 # MIM capacitor between Metal5 and TopMetal1 (SG13G2 layout rules, 6.11)

@@ -61,8 +61,8 @@ def spiral_gate(nf: int = 8, wf: float = 4.0, w: float = 6.0, s: float = 2.0, d:
     # ports
     cell.port("IN", "TopMetal2", *pins["LA"].box)
     cell.port("G", "Metal2", line[0], foot[1] - DEVICE_GAP // 2, line[2], foot[1] - DEVICE_GAP // 2 + GATE_LINE)
-    cell.port("D", "Metal2", *parts["D"].box)
-    cell.port("S", "Metal2", *parts["S"].box)
+    cell.port("D", parts["D"].layer, *parts["D"].box)
+    cell.port("S", parts["S"].layer, *parts["S"].box)
     cell.port("VSS", "Metal1", *strap)
     cell.boundary()
 

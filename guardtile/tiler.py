@@ -27,19 +27,31 @@ class Span:
         return self.x1 - self.x0
 
 
-def contacted_island(inner):
-    """Width of an island with one contact column: between two gates, or at an end of the strip."""
+def contact_span(columns):
+    """Width of the contacts of an island with this many contact columns side by side."""
+    return columns * tech.CONT_SIZE + (columns - 1) * tech.CONT_SPACE
+
+
+def contacted_island(inner, columns=1, extra=0):
+    """Width of a contacted island between two gates, or at an end of the strip.
+
+    extra widens an island between two gates; an end island takes half of it
+    on its gate side, so the contact columns of neighbouring islands move apart by extra.
+    """
+    if extra % (2 * tech.GRID):
+        raise ValueError(f"an island's extra width of {extra} nm does not halve onto the 5 nm grid")
     if inner:
-        return 2 * tech.CONT_TO_GATE + tech.CONT_SIZE
-    return tech.CONT_ACTIV_ENCLOSE + tech.CONT_SIZE + tech.CONT_TO_GATE
+        return 2 * tech.CONT_TO_GATE + contact_span(columns) + extra
+    return tech.CONT_ACTIV_ENCLOSE + contact_span(columns) + tech.CONT_TO_GATE + extra // 2
 
 
-def strip(islands, gates, length, bare_width=None):
+def strip(islands, gates, length, bare_width=None, columns=None, extra=0):
     """Places a diffusion strip from x = 0.
 
     islands: net names, one more than gates; a name in lower case is a bare
-    island with no contact. gates: the gate net of each finger. Returns the
-    island spans and the gate spans.
+    island with no contact. gates: the gate net of each finger. columns: the
+    contact columns of each island (one where not given). extra: the width
+    that contacted_island adds. Returns the island spans and the gate spans.
     """
     if len(islands) != len(gates) + 1:
         raise ValueError(f"a strip of {len(gates)} gates needs {len(gates) + 1} islands, not {len(islands)}")
@@ -58,7 +70,7 @@ def strip(islands, gates, length, bare_width=None):
         if bare:
             width = max(bare_width, tech.GAT_SPACE)
         else:
-            width = contacted_island(inner=not end)
+            width = contacted_island(not end, (columns or {}).get(index, 1), extra)
         island_spans.append(Span(net, x, x + width, not bare))
         x += width
         if index < len(gates):

@@ -33,6 +33,11 @@ def extracted(extract):
     return extract(*["rfnmos_16x2", "cascode_16x2"])
 
 
+@pytest.fixture(scope="module")
+def feedback():
+    return {"cascode_16x2": REPO / "tests" / "cases" / "mag" / "cascode_16x2_feedback.spice"}
+
+
 def header(cell_file, title, corner="tt", temp=27):
     return "\n".join([title, *spice.corner_lines(corner, temp), ".param vdd=1.2", f".include {cell_file}", ""])
 
@@ -130,9 +135,10 @@ def cascode_y(cell, folder, corner="tt", temp=27):
                         corner, temp)
 
 
-# The extracted core has k below 1 at TT and -40 C and the schematic above it
-# at TT and 27 C, so the two views exercise both branches of the bench's gain formula.
-@pytest.mark.parametrize("view, temp, stable", [("extracted", -40, False), ("schematic", 27, True)])
+# Both views of the core have k above 1 at every point, so a stand-in with strong feedback exercises the
+# bench's other branch, the maximum stable gain.
+@pytest.mark.parametrize("view, temp, stable", [("extracted", -40, True), ("schematic", 27, True),
+                                                ("feedback", 27, False)])
 def test_gain_of_the_cascode(view, temp, stable, request, tmp_path):
     cell = request.getfixturevalue(view)["cascode_16x2"]
     figures = bench("mag", cell, tmp_path / "bench", ["mag_db", "k_factor", "id_ma"], temp=temp)

@@ -46,7 +46,7 @@ def mirror_deck(cell, cell_file):
     if cell.params["polarity"] == "p":
         # S and B at VDD, and the reference current drawn out of IREF
         body = body.replace(f"Xdut iref iout 0 0 {NMOS.name}", f"Xdut iref iout vdd vdd {cell.name}\nVdd vdd 0 dc 1.2")
-        body = body.replace("Iin 0 feed dc 0.2m", "Iin feed 0 dc 0.2m")
+        body = body.replace("Iin 0 feed dc", "Iin feed 0 dc")
         assert cell.name in body and "Iin feed 0" in body
     header = [title, *spice.corner_lines("tt", 27), ".param vdd=1.2", f".include {cell_file}", ""]
     return "\n".join(header) + body

@@ -12,9 +12,12 @@ from guardtile.primitives.rppd_string import rppd_string
 from guardtile.primitives.shield_line import shield_line
 
 CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
-    rfnmos(nf=2, wf=0.47, l=0.2),
+    rfnmos(nf=2, wf=1.0, l=0.2),
+    rfnmos(nf=2, wf=8.0),
+    rfnmos(nf=5, wf=1.9),
     rfnmos(nf=4, wf=1.0, l=0.5, dummies=True),
-    cascode(nf=3, wf=0.99, l=0.15),
+    cascode(nf=3, wf=1.0, l=0.15),
+    cascode(nf=2, wf=8.0),
     cmim_array(rows=1, cols=1, w=1.14, l=1.145),
     cmim_array(rows=3, cols=2, w=2.5, l=7.0),
     rppd_string(segments=3, w=0.5, l=0.5),
@@ -25,7 +28,8 @@ CELLS = [primitive(**arguments) for primitive, arguments in cellset.CELLS] + [
     shield_line(length=30.005, width=0.2, layer="Metal2"),
     guard_ring(box=(-1.5, 2.0, 3.5, 2.5), width=0.5, kind="ptap"),
     guard_ring(box=(0.0, 0.0, 0.62, 0.62), width=1.5, kind="ntap"),
-    mirror(polarity="n", nf_ref=3, nf_out=9, wf=0.5, l=0.2),
+    mirror(polarity="n", nf_ref=3, nf_out=9, wf=1.0, l=0.2),
+    mirror(polarity="n", nf_ref=2, nf_out=8, wf=8.0),
     mirror(polarity="p", nf_ref=2, nf_out=2, wf=1.0, dummies=False),
 ]
 BUSES = {"rfnmos": ("D", "S"), "cascode": ("D", "S"), "mirror": ("IOUT", "S")}
@@ -135,59 +139,3 @@ def test_cascode_middle_islands_carry_no_contact(tmp_path):
     assert contacted.count() == 1 + 2
 
 
-# The ratings hold for 11 years at 125 C: half the process specification's limits at 105 C.
-@pytest.mark.parametrize("cell, rating_ma", [
-    # one Metal2 stripe of 0.21 um carries 0.3 mA and feeds two fingers
-    (rfnmos(nf=16, wf=2.0), 16 * 0.15),
-    (rfnmos(nf=1, wf=1.0), 0.3),
-    # the cascode's Metal2 stripes of 0.6 um carry 0.6 mA, as do the four contacts of a drain column
-    (cascode(nf=16, wf=2.0), 16 * 0.3),
-    # 64 fingers of 0.3 mA would need 19.2 um buses; the widest, 10 um, carries 10 mA
-    (cascode(nf=64, wf=2.0), 10.0),
-    # one contact of 0.15 mA per island feeds two fingers
-    (rfnmos(nf=4, wf=0.5), 4 * 0.075),
-    # two contacts (0.3 mA) but one via of 0.2 mA per island
-    (rfnmos(nf=2, wf=0.7), 2 * 0.1),
-    # dummies carry no current, so the end islands feed one finger each
-    (rfnmos(nf=1, wf=1.0, dummies=True), 0.3),
-])
-def test_current_rating(cell, rating_ma):
-    assert cell.params["imax_ma"] == pytest.approx(rating_ma)
-    first = cell.subckt.text().splitlines()[0]
-    assert first == (f"* wiring carries at most {rating_ma:.3g} mA of drain current for 11 years at 125 C, "
-                     "taken as 0.5 of the process specification's limits at 105 C")
-
-
-@pytest.mark.parametrize("cell", [c for c in CELLS if "imax_ma" in c.params], ids=lambda c: c.name)
-def test_buses_carry_the_rating(cell):
-    for port in BUSES[cell.name.split("_")[0]]:
-        x0, y0, x1, y1 = cell.ports[port].box
-        assert min(x1 - x0, y1 - y0) / 1000 * tech.JMAX_M2_MA_UM >= cell.params["imax_ma"] - 1e-9
-
-
-@pytest.mark.parametrize("width_nm, capacity_ma", [(200, 0.3), (300, 0.3), (305, 0.305), (1000, 1.0)])
-def test_metal2_capacity_either_side_of_the_narrow_limit(width_nm, capacity_ma):
-    assert tech.metal2_capacity_ma(width_nm) == pytest.approx(capacity_ma)
-
-
-def test_limits_are_half_of_those_at_105_c():
-    # SG13G2 process specification, section 2.15, at 105 C: 0.3 mA a contact, 0.4 mA a Via1, 2 mA/um of wide Metal2
-    assert (tech.IMAX_CONT_MA, tech.IMAX_VIA1_MA, tech.JMAX_M2_MA_UM) == pytest.approx((0.15, 0.2, 1.0))
-
-
-# unequal limits in both orders: one contact (0.15 mA) against two vias (0.4 mA), then two contacts
-# (0.3 mA) against one via (0.2 mA), each with a stripe of 0.6 mA; then a narrow stripe (0.3 mA) least
-@pytest.mark.parametrize("contacts, vias, stripe_nm, capacity_ma", [
-    (1, 2, 600, 0.15),
-    (2, 1, 600, 0.2),
-    (4, 4, 210, 0.3),
-])
-def test_column_capacity_is_the_least_of_three(contacts, vias, stripe_nm, capacity_ma):
-    assert fingers.column_capacity_ma(contacts, vias, stripe_nm) == pytest.approx(capacity_ma)
-
-
-def test_a_bus_just_narrower_than_the_rating_would_not_carry_it():
-    cell = cascode(nf=16, wf=2.0)
-    x0, y0, x1, y1 = cell.ports["D"].box
-    carried = (min(x1 - x0, y1 - y0) - tech.GRID) / 1000 * tech.JMAX_M2_MA_UM
-    assert carried < cell.params["imax_ma"]

@@ -239,10 +239,10 @@ def test_every_built_cell_passes_both_checks(built, entry):
 
 
 def test_a_wide_cascode_passes_both_checks(tmp_path):
-    cell = cascode(nf=64, wf=2.0)
-    cell.write_gds(tmp_path / "cascode_64x2.gds")
-    assert rings.judge(tmp_path / "cascode_64x2.gds", cell.name, net="B").text.startswith("every device (128)")
-    assert latchup.judge(tmp_path / "cascode_64x2.gds", cell.name).passed
+    cell = cascode(nf=32, wf=8.0)
+    cell.write_gds(tmp_path / "cascode_32x8.gds")
+    assert rings.judge(tmp_path / "cascode_32x8.gds", cell.name, net="B").text.startswith("every device (64)")
+    assert latchup.judge(tmp_path / "cascode_32x8.gds", cell.name).passed
 
 
 def test_driver_passes_the_built_set(built, capsys):

@@ -2,23 +2,49 @@
 
 from guardtile import tech
 from guardtile.cell import Cell
-from guardtile.netlist import um
+from guardtile.netlist import Subckt, um
 from guardtile.primitives import fingers, params
 
-# Metal2 stripe over each source and drain island; at the least finger pitch it still keeps the wide Metal2 space
-STRIPE2 = 600
+
+def cascode_width2(wf, wf2):
+    """The cascode finger's width in nm: from wf to twice wf and at most 8 um, wf where not given."""
+    width = params.finger_width("wf", wf)
+    if wf2 is None:
+        return width
+    most = min(2 * width, params.FINGER_W_MAX)
+    return params.finger_width("wf2", wf2, least_nm=width, most_nm=most)
+
+
+def cascode_subckt(name, nf, width, width2, length):
+    """nf series pairs of sg13_lv_nmos, each with its own middle node; the cascode fingers are width2 wide."""
+    subckt = Subckt(name, ("D", "G1", "G2", "S", "B"))
+    for k in range(1, nf + 1):
+        middle = f"mid{k}"
+        subckt.add(f"XM1_{k}", (middle, "G1", "S", "B"), tech.NMOS_MODEL, w=um(width), l=um(length), ng=1, rfmode=1)
+        subckt.add(f"XM2_{k}", ("D", "G2", middle, "B"), tech.NMOS_MODEL, w=um(width2), l=um(length), ng=1, rfmode=1)
+    return subckt
+
+
+def cascode_netlist(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0.13,
+                    name: str | None = None) -> Subckt:
+    """The cascode's subcircuit alone, for schematic studies of a wider cascode finger, which is not drawn yet."""
+    params.check_fingers("nf", nf)
+    width = params.finger_width("wf", wf)
+    width2 = cascode_width2(wf, wf2)
+    length = params.gate_length(l)
+    if name is None:
+        name = f"cascode_{nf}x{params.size_name(wf)}_w2{params.size_name(width2 / 1000)}"
+    return cascode_subckt(name, nf, width, width2, length)
 
 
 def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0.13,
             name: str | None = None, kit: str = tech.KIT) -> Cell:
     params.check_kit(kit)
-    params.check_count("nf", nf)
+    params.check_fingers("nf", nf)
     width = params.finger_width("wf", wf)
-    if wf2 is not None and params.finger_width("wf2", wf2) != width:
-        raise ValueError(f"wf2 = {wf2} um differs from wf = {wf} um: the stepped diffusion is not drawn yet")
-    if width < fingers.shield_width_min():
-        raise ValueError(f"wf = {wf} um is below {fingers.shield_width_min() / 1000} um: the drain column "
-                         "starts above the source rail of the shield and must hold a contact")
+    if cascode_width2(wf, wf2) != width:
+        raise ValueError(f"wf2 = {wf2} um differs from wf = {wf} um: the stepped diffusion is not drawn yet, "
+                         "so a wider cascode finger is a netlist option only (cascode_netlist)")
     length = params.gate_length(l)
     if name is None:
         name = f"cascode_{nf}x{params.size_name(wf)}"
@@ -33,14 +59,10 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
         pair = [fingers.Finger("G1", bottom=0, top="high"), fingers.Finger("G2", bottom=1, top="low")]
         gates += pair if k % 2 == 0 else pair[::-1]
     bare = fingers.bare_island_width(length)
-    # G2 shields the input gates from the drain, and the Metal2 stripes are wide enough for 0.15 mA/um at 125 C
-    boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S", nf,
-                                     bare_width=bare, shield="G2", stripe2=STRIPE2)
-    fingers.finish(cell, boxes, current_ma)
+    # G2 shields the input gates from the drain
+    boxes, cell.rating = fingers.draw(cell, islands, gates, width, length, {"G1": "left", "G2": "right"}, "D", "S", nf,
+                                      bare_width=bare, shield="G2")
+    fingers.finish(cell, boxes, cell.rating.current_ma)
 
-    device = dict(w=um(width), l=um(length), ng=1, rfmode=1)
-    for k in range(1, nf + 1):
-        middle = f"mid{k}"
-        cell.subckt.add(f"XM1_{k}", (middle, "G1", "S", "B"), tech.NMOS_MODEL, **device)
-        cell.subckt.add(f"XM2_{k}", ("D", "G2", middle, "B"), tech.NMOS_MODEL, **device)
+    cell.subckt.instances = cascode_subckt(name, nf, width, width, length).instances
     return cell

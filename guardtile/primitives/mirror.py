@@ -1,15 +1,28 @@
-"""Current mirror on one diffusion strip: a diode-connected reference and an output device, interdigitated.
+"""Current mirror on one diffusion strip: a diode-connected reference and an output device.
 
-The drain islands of the strip are shared by the two fingers beside them, so
-the reference and output devices are interleaved island by island. The
-reference islands are spread evenly among the output islands and mirrored
-about the strip's centre where the counts allow, and a device with an odd
-finger count takes a one-finger island at an end of the strip. Every gate is
-IREF, and each reference drain island is strapped on Metal1 to the gate bar
-below the strip.
+Each drain island is shared by the two fingers beside it and every other
+island is S, so a lone reference finger cannot sit between two output
+fingers: one of them would have to share its drain island, IREF. The strip is
+built from runs of fingers of one device in two-finger islands, and dummy
+fingers, whose gates and sources are on S.
+
+The reference fingers sit in the middle of the strip, an odd count between
+two dummy fingers, and the output fingers are split equally on both sides,
+each side in two-finger islands with an odd side's one-finger island at the
+end of the strip, so 1:4 is OODRDOO. This is drawn unless the interleaved
+arrangement, in which the reference islands are spread among the output
+islands and an odd count takes a one-finger island at an end, puts the
+centroids of the two devices closer together in finger pitches, or as close
+with fewer fingers, so 1:1 is RO and 3:3 is ROORRO. Where the output count is
+even, the centred arrangement is mirrored about the centre of the strip and
+the centroids are equal.
+
+Every active gate is IREF, and each reference drain island is strapped on
+Metal1 to the gate bar below the strip.
 """
 
 import math
+from fractions import Fraction
 
 from guardtile import tech
 from guardtile.cell import Cell
@@ -20,6 +33,7 @@ POLARITIES = {
     "n": (tech.NMOS_MODEL, "ptap"),
     "p": (tech.PMOS_MODEL, "ntap"),
 }
+DRAINS = {"R": "IREF", "O": "IOUT"}
 
 
 def spread(count, slots, lean_right=False):
@@ -37,37 +51,92 @@ def spread(count, slots, lean_right=False):
     return positions
 
 
-def drain_islands(nf_ref, nf_out):
-    """The drain islands along the strip from the left, as (net, fingers beside it).
+def run(role, count, lone="right"):
+    """count fingers of role R or O in two-finger islands, as (islands, roles); an odd count's one-finger
+    island ends the run on the lone side, and a run of no fingers is one S island."""
+    net = DRAINS[role]
+    islands = ["S"] + [net, "S"] * (count // 2)
+    if count % 2:
+        islands = [net] + islands if lone == "left" else islands + [net]
+    return islands, role * count
 
-    A device with an odd count has a one-finger island at an end: the
-    reference at the left, the output at the right, or at the left when the
-    reference count is even. A lone reference island at the left pulls the
-    reference's centroid that way, so a middle reference island that cannot
-    sit at the centre goes just right of it.
+
+def dummy(left, right="S"):
+    """One dummy finger between an island of net left and one of net right."""
+    return [left, right], "D"
+
+
+def join(*parts):
+    """Places parts left to right, each sharing its first island with the last island of the part before."""
+    islands, roles = parts[0]
+    for more_islands, more_roles in parts[1:]:
+        if more_islands[0] != islands[-1]:
+            raise ValueError(f"an island {more_islands[0]} cannot follow an island {islands[-1]}")
+        islands, roles = islands + more_islands[1:], roles + more_roles
+    return islands, roles
+
+
+def centred(nf_ref, nf_out):
+    """The reference fingers in the middle, an odd count between two dummies, and the output fingers on both
+    sides, the left side taking the odd one."""
+    reference = run("R", nf_ref)
+    if nf_ref % 2:
+        reference = join(dummy("S"), reference, dummy("IREF"))
+    return join(run("O", nf_out - nf_out // 2, lone="left"), reference, run("O", nf_out // 2))
+
+
+def interleaved(nf_ref, nf_out):
+    """The reference islands spread among the output islands, an odd count's one-finger island at an end.
+
+    The reference takes the left end and the output the right, or the left
+    when the reference count is even. A lone reference island at the left
+    pulls the reference's centroid that way, so a middle reference island
+    that cannot sit at the centre goes just right of it.
     """
-    full = nf_ref // 2 + nf_out // 2
-    references = spread(nf_ref // 2, full, lean_right=nf_ref % 2 == 1)
-    middle = [("IREF" if slot in references else "IOUT", 2) for slot in range(full)]
-    left = [("IREF", 1)] if nf_ref % 2 else []
-    right = [("IOUT", 1)] if nf_out % 2 else []
-    if not left:
-        left, right = right, left
-    return left + middle + right
+    slots = nf_ref // 2 + nf_out // 2
+    references = spread(nf_ref // 2, slots, lean_right=nf_ref % 2 == 1)
+    pairs = [run("R" if slot in references else "O", 2) for slot in range(slots)]
+    if nf_ref % 2:
+        ends = run("R", 1, lone="left"), run("O", nf_out % 2)
+    else:
+        ends = run("O", nf_out % 2, lone="left"), run("O", 0)
+    return join(ends[0], *pairs, ends[1])
 
 
-def strip_islands(drains):
-    """Every island of the strip, with a source island between drain islands, and the drain net of each finger."""
-    islands, nets = [], []
-    for k, (net, count) in enumerate(drains):
-        if count == 1 and k == 0:
-            islands += [net, "S"]
-        elif count == 1:
-            islands += [net]
+def centroid_gap(roles):
+    """The distance in finger pitches between the centroids of the reference and the output fingers."""
+    def centroid(role):
+        places = [k for k, other in enumerate(roles) if other == role]
+        return Fraction(sum(places), len(places))
+    return abs(centroid("R") - centroid("O"))
+
+
+def arrangement(nf_ref, nf_out):
+    """The strip without its end dummies as (islands, roles): centred, or interleaved where that puts the
+    centroids closer together, or as close with fewer fingers."""
+    return min(centred(nf_ref, nf_out), interleaved(nf_ref, nf_out),
+               key=lambda strip: (centroid_gap(strip[1]), len(strip[1])))
+
+
+def pattern(nf_ref, nf_out):
+    """The role of every finger from the left, end dummies left out: R, O, or D for a dummy."""
+    return arrangement(nf_ref, nf_out)[1]
+
+
+def instance_names(roles, ends):
+    """The instance of every finger from the left: XR1.., XO1.., XDUMMY_L and XDUMMY_R for end dummies, and
+    XDUMMY_INNER_L and XDUMMY_INNER_R for the dummies beside an odd reference."""
+    names, counts = [], {"R": 0, "O": 0}
+    inner = iter(("XDUMMY_INNER_L", "XDUMMY_INNER_R"))
+    for k, role in enumerate(roles):
+        if role != "D":
+            counts[role] += 1
+            names.append(f"X{role}{counts[role]}")
+        elif ends and k in (0, len(roles) - 1):
+            names.append("XDUMMY_L" if k == 0 else "XDUMMY_R")
         else:
-            islands += ([] if islands else ["S"]) + [net, "S"]
-        nets += [net] * count
-    return islands, nets
+            names.append(next(inner))
+    return names
 
 
 def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.0, l: float = 0.13,
@@ -75,8 +144,10 @@ def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.
     params.check_kit(kit)
     if polarity not in POLARITIES:
         raise ValueError(f"polarity = {polarity!r}: a mirror is 'n' or 'p'")
-    params.check_count("nf_ref", nf_ref)
-    params.check_count("nf_out", nf_out)
+    params.check_fingers("nf_ref", nf_ref)
+    params.check_fingers("nf_out", nf_out)
+    if nf_ref + nf_out > params.FINGERS_MAX:
+        raise ValueError(f"nf_ref + nf_out = {nf_ref + nf_out}: a mirror has at most {params.FINGERS_MAX} fingers")
     if nf_out % nf_ref:
         raise ValueError(f"nf_out / nf_ref = {nf_out} / {nf_ref} is not a whole number")
     width = params.finger_width("wf", wf)
@@ -91,19 +162,18 @@ def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.
         if not dummies:
             name += "_nodummies"
 
-    islands, nets = strip_islands(drain_islands(nf_ref, nf_out))
-    pattern = "".join("R" if net == "IREF" else "O" for net in nets)
-    cell = Cell.new(name, ("IREF", "IOUT", "S", "B"), polarity=polarity, nf_ref=nf_ref, nf_out=nf_out,
-                    wf=wf, l=l, dummies=dummies, pattern=("D" + pattern + "D") if dummies else pattern)
-
-    # strip, wiring and rating
-    gates = [fingers.Finger("IREF", bottom=0, top="high") for _ in nets]
-    tied = None
+    islands, roles = arrangement(nf_ref, nf_out)
     if dummies:
-        islands, gates, tied = fingers.with_dummies(islands, gates)
+        islands, roles = join(dummy("S", islands[0]), (islands, roles), dummy(islands[-1]))
+    cell = Cell.new(name, ("IREF", "IOUT", "S", "B"), polarity=polarity, nf_ref=nf_ref, nf_out=nf_out,
+                    wf=wf, l=l, dummies=dummies, pattern=roles)
+
+    # strip, wiring and rating; every dummy is drawn as fingers.with_dummies draws one, its gate tied to S
+    _, (dummy_finger, _), tied = fingers.with_dummies([], [])
+    gates = [dummy_finger if role == "D" else fingers.Finger("IREF", bottom=0, top="high") for role in roles]
     paths = nf_ref + nf_out
-    boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"IREF": "both"}, "IOUT", "S", paths,
-                                     tied=tied, strapped={"IREF": "IREF"})
+    boxes, cell.rating = fingers.draw(cell, islands, gates, width, length, {"IREF": "both"}, "IOUT", "S", paths,
+                                      tied=tied if "D" in roles else None, strapped={"IREF": "IREF"})
 
     # pSD over the whole pMOS device, at least pSD.c beside the strip and pSD.i beyond its gates
     if polarity == "p":
@@ -113,17 +183,13 @@ def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.
                  max(bbox.right, ax1 + tech.PSD_ENCLOSE_PACTIV_NW), max(bbox.top, ay1 + tech.PSD_ENCLOSE_PGATE))
 
     # The source bus carries both devices, the rating names the output's share.
-    fingers.finish(cell, boxes, current_ma * nf_out / paths, kind=kind, rated="output current",
-                   metal2=("IOUT", "S"))
+    fingers.finish(cell, boxes, cell.rating.current_ma * nf_out / paths, kind=kind, rated="output current",
+                   buses=(("IOUT", "Metal3"), ("S", "Metal2")))
 
+    # one instance per finger from the left, its drain on the island beside it that is not S
     device = dict(w=um(width), l=um(length), ng=1)
-    if dummies:
-        cell.subckt.add("XDUMMY_L", (islands[1], "S", "S", "B"), model, **device)
-    counts = {"IREF": 0, "IOUT": 0}
-    for net in nets:
-        counts[net] += 1
-        prefix = "XR" if net == "IREF" else "XO"
-        cell.subckt.add(f"{prefix}{counts[net]}", (net, "IREF", "S", "B"), model, **device)
-    if dummies:
-        cell.subckt.add("XDUMMY_R", (islands[-2], "S", "S", "B"), model, **device)
+    for k, (role, instance) in enumerate(zip(roles, instance_names(roles, dummies))):
+        left, right = islands[k:k + 2]
+        drain = right if left == "S" else left
+        cell.subckt.add(instance, (drain, "S" if role == "D" else "IREF", "S", "B"), model, **device)
     return cell

@@ -9,7 +9,7 @@ from guardtile.primitives import fingers, params
 def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
            name: str | None = None, kit: str = tech.KIT) -> Cell:
     params.check_kit(kit)
-    params.check_count("nf", nf)
+    params.check_fingers("nf", nf)
     width = params.finger_width("wf", wf)
     length = params.gate_length(l)
     if name is None:
@@ -21,12 +21,13 @@ def rfnmos(nf: int = 4, wf: float = 2.0, l: float = 0.13, dummies: bool = False,
 
     cell = Cell.new(name, ("D", "G", "S", "B"), nf=nf, wf=wf, l=l, dummies=dummies)
     islands = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
-    gates = [fingers.Finger("G", bottom=0, top="high") for _ in range(nf)]
+    # the top heads below the drain bus, where the poly is short, except where the dummies' ties take that row
+    gates = [fingers.Finger("G", bottom=0, top="high" if dummies else "low") for _ in range(nf)]
     tied = None
     if dummies:
         islands, gates, tied = fingers.with_dummies(islands, gates)
-    boxes, current_ma = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", nf, tied=tied)
-    fingers.finish(cell, boxes, current_ma)
+    boxes, cell.rating = fingers.draw(cell, islands, gates, width, length, {"G": "both"}, "D", "S", nf, tied=tied)
+    fingers.finish(cell, boxes, cell.rating.current_ma)
 
     device = dict(w=um(width), l=um(length), ng=1, rfmode=1)
     if dummies:

@@ -1,0 +1,364 @@
+"""Holds every bench's current to the rating of the finger cell it drives: python3 -m guardtile.loads CONFIG.
+
+A finger cell heads its subcircuit with its rating ("* wiring carries at most
+2.4 mA of drain current ..."), and a bench deck states the current it drives
+through each rated instance once, as .param or .csparam load_INSTANCE_ma in
+mA, and uses it, so the figure judged is the one the deck runs at. The check
+reads the benches of a signoff configuration and the cells' netlists, prints
+the worst overload first, and exits 0 to pass, 1 on an overload, 2 when it
+cannot judge and 3 when it crashes.
+"""
+
+import argparse
+import re
+import sys
+import tomllib
+import traceback
+from dataclasses import dataclass
+from pathlib import Path
+
+PASS = 0
+OVER = 1
+CANNOT_JUDGE = 2
+CRASH = 3
+
+SCHEMATIC = "build/netlist/{cell}.spice"
+
+NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RATING_START = re.compile(r"^\*\s*wiring\s+carries\b", re.IGNORECASE)
+RATING = re.compile(rf"^\*\s*wiring carries at most ({NUMBER}) mA of (drain|output) current for \S.*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+MOS = re.compile(r"^\s*[xm]\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\s*\.(?:cs)?param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
+LOAD_NAME = re.compile(r"^load_(\w+)_ma$", re.IGNORECASE)
+PLAIN = re.compile(rf"^{NUMBER}$")
+
+
+class CannotJudge(Exception):
+    """A deck, netlist or statement that the check cannot read."""
+
+
+@dataclass(frozen=True)
+class Rating:
+    ma: float
+    kind: str        # "drain current" or "output current"
+
+
+@dataclass
+class Finding:
+    bench: str
+    verdict: str     # PASS, OVER or CANNOT JUDGE
+    text: str
+    instance: str = ""
+    cell: str = ""
+    current_ma: float = 0.0
+    rating_ma: float = 0.0
+
+    @property
+    def load(self):
+        """Current over rating, which orders the overloads."""
+        return self.current_ma / self.rating_ma if self.rating_ma > 0 else float("inf")
+
+    def line(self, widths=(0, 0, 0)):
+        where = f"{self.instance} {self.cell}".strip() or "-"
+        return f"{self.bench:<{widths[0]}}  {where:<{widths[1]}}  {self.verdict:<{widths[2]}}  {self.text}"
+
+
+def spice_lines(text):
+    """The lines of a deck or netlist after its title, with continuations joined."""
+    lines = []
+    for raw in text.splitlines()[1:]:
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def netlist_words(line):
+    """A netlist line without its end-of-line comment, split into words."""
+    return re.split(r";|\s\$\s", line, maxsplit=1)[0].split()
+
+
+def netlist_rating(path, cell):
+    """The rating that heads CELL's own subcircuit in PATH, None for a cell that has none and needs none, and the
+    rated subcircuits that it holds inside, as {name: Rating}."""
+    path = Path(path)
+    if not path.is_file():
+        raise CannotJudge(f"the netlist of {cell} is missing ({path})")
+    lines = path.read_text().splitlines()
+    own = None
+    inside = {}
+    for index, line in enumerate(lines):
+        match = SUBCKT.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        heading = []
+        for above in reversed(lines[:index]):
+            if not above.startswith("*"):
+                break
+            heading.append(above)
+        body = []
+        for below in lines[index + 1:]:
+            if ENDS.match(below):
+                break
+            body.append(below)
+        rating = read_rating(path, name, heading, body)
+        if name.lower() == cell.lower():
+            if own is not None:
+                raise CannotJudge(f"{path} holds the subcircuit {cell} twice")
+            own = (rating,)
+        elif rating is not None:
+            inside[name] = rating
+    if own is None:
+        raise CannotJudge(f"{path} holds no subcircuit {cell}")
+    return own[0], inside
+
+
+def read_rating(path, name, heading, body):
+    """The rating of one subcircuit from the comment lines right above its .subckt line."""
+    found = [line for line in heading if RATING_START.match(line)]
+    if len(found) > 1:
+        raise CannotJudge(f"{path} heads {name} with {len(found)} rating lines")
+    if not found:
+        if any(MOS.match(line) for line in body):
+            raise CannotJudge(f"{path} holds MOS devices in {name} but no rating line above its .subckt line")
+        return None
+    match = RATING.match(found[0])
+    if not match:
+        raise CannotJudge(f"{path} heads {name} with a garbled rating line: {found[0]}")
+    ma = float(match.group(1))
+    if not ma > 0:
+        raise CannotJudge(f"{path} rates {name} at {match.group(1)} mA, which is no rating")
+    return Rating(ma, f"{match.group(2)} current")
+
+
+def instances(lines):
+    """(instance, cell) for every X line outside .control, the cell being its last word that is no assignment."""
+    found = []
+    control = False
+    for line in lines:
+        words = netlist_words(line)
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif not control and head.startswith("x"):
+            cells = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+            if cells:
+                found.append((words[0], cells[-1]))
+    return found
+
+
+def statements(lines):
+    """{instance in lower case: [(value text, line index)]} from every .param and .csparam of load_INSTANCE_ma;
+    a parameter line that names such a figure and holds anything but assignments comes under ""."""
+    found = {}
+    for index, line in enumerate(lines):
+        match = PARAM_LINE.match(re.split(r";|\s\$\s", line, maxsplit=1)[0])
+        if not match or not re.search(r"load_\w+_ma", match.group(1), re.IGNORECASE):
+            continue
+        if ASSIGNMENT.sub("", match.group(1)).strip():
+            found.setdefault("", []).append((line.strip(), index))
+        for name, value in ASSIGNMENT.findall(match.group(1)):
+            load = LOAD_NAME.match(name)
+            if load:
+                found.setdefault(load.group(1).lower(), []).append((value, index))
+    return found
+
+
+def stated_current(lines, instance):
+    """The current that the deck states for an instance, in mA, or raises CannotJudge."""
+    name = f"load_{instance.lower()}_ma"
+    found = statements(lines)
+    if "" in found:
+        raise CannotJudge(f"garbled statement of a current: {found[''][0][0]!r}")
+    given = found.get(instance.lower(), [])
+    if not given:
+        raise CannotJudge(f"states no current for {instance}: it needs a line .param (or .csparam) {name} = N, in mA, "
+                          f"that the deck uses")
+    if len(given) > 1:
+        raise CannotJudge(f"states {name} {len(given)} times")
+    value, where = given[0]
+    if not PLAIN.match(value):
+        raise CannotJudge(f"states a garbled current {name} = {value}: it must be a plain number of mA")
+    used = re.compile(rf"(?<![\w.]){re.escape(name)}(?!\w)", re.IGNORECASE)
+    if not any(used.search(line) for index, line in enumerate(lines)
+               if index != where and not line.lstrip().startswith("*")):
+        raise CannotJudge(f"states {name} = {value} but never uses it, so it may run at another current")
+    return float(value)
+
+
+@dataclass
+class Config:
+    benches: list
+    cells: set
+    schematic: str
+
+
+def read_config(path, root):
+    """The benches, library cells and schematic pattern of a configuration and the files it includes."""
+    benches, cells, schematic = [], set(), None
+    pending, seen = [Path(path)], set()
+    while pending:
+        current = pending.pop(0)
+        where = current if current.is_absolute() or current == Path(path) else root / current
+        if where.resolve() in seen:
+            continue
+        seen.add(where.resolve())
+        try:
+            data = tomllib.loads(where.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CannotJudge(f"cannot read the configuration {where}: {error}") from None
+        include = data.get("include", [])
+        pending += [Path(item) for item in ([include] if isinstance(include, str) else include)]
+        benches += data.get("bench", [])
+        library = data.get("library", {})
+        cells.update(library.get("cells", []))
+        schematic = schematic or library.get("schematic")
+    return Config(benches, cells, schematic or SCHEMATIC)
+
+
+def judge(config_path, root=".", netlists=None):
+    """Every finding of the configuration's benches, the overloads first and the worst of them first."""
+    root = Path(root)
+    config = read_config(config_path, root)
+
+    def netlist(cell):
+        return Path(netlists) / f"{cell}.spice" if netlists else root / config.schematic.format(cell=cell)
+
+    findings = []
+    for bench in config.benches:
+        name = bench.get("name", "?")
+        if "deck" in bench:
+            findings += judge_deck(name, root / bench["deck"], config.cells, netlist)
+        elif "command" in bench:
+            findings += judge_command(name, bench, config.cells, netlist)
+        else:
+            findings.append(Finding(name, "CANNOT JUDGE", "the bench has neither a deck nor a command"))
+    overloads = sorted((f for f in findings if f.verdict == "OVER"), key=lambda f: f.load, reverse=True)
+    return overloads + [f for f in findings if f.verdict == "CANNOT JUDGE"] + \
+        [f for f in findings if f.verdict == "PASS"]
+
+
+def judge_deck(bench, path, library, netlist):
+    if not path.is_file():
+        return [Finding(bench, "CANNOT JUDGE", f"the deck {path} is missing")]
+    lines = spice_lines(path.read_text())
+    findings, quiet = [], []
+    for instance, cell in instances(lines):
+        try:
+            rating, inside = read_cell(cell, library, netlist)
+        except CannotJudge as error:
+            findings.append(Finding(bench, "CANNOT JUDGE", str(error), instance, cell))
+            continue
+        if rating is None:
+            quiet.append(unrated(cell, inside))
+            continue
+        try:
+            current = stated_current(lines, instance)
+        except CannotJudge as error:
+            findings.append(Finding(bench, "CANNOT JUDGE", f"{path} {error}; {cell} is rated for {rating.ma:g} mA "
+                                                           f"of {rating.kind}", instance, cell, 0.0, rating.ma))
+            continue
+        findings.append(load_finding(bench, instance, cell, current, rating))
+    if quiet or not findings:
+        text = "; ".join(quiet) if quiet else f"{path} instantiates no cell"
+        findings.append(Finding(bench, "PASS", f"nothing to judge: {text}"))
+    return findings
+
+
+def judge_command(bench, entry, library, netlist):
+    """A command states no current, so a rated cell that it names cannot be judged."""
+    named = [entry["cell"]] if "cell" in entry else []
+    named += [word for word in str(entry["command"]).split() if word in library and word not in named]
+    findings, quiet = [], []
+    for cell in named:
+        try:
+            rating, inside = read_cell(cell, library, netlist)
+        except CannotJudge as error:
+            findings.append(Finding(bench, "CANNOT JUDGE", str(error), "", cell))
+            continue
+        if rating is None:
+            quiet.append(unrated(cell, inside))
+        else:
+            findings.append(Finding(bench, "CANNOT JUDGE", f"a command states no current, and {cell} is rated for "
+                                                           f"{rating.ma:g} mA of {rating.kind}", "", cell, 0.0,
+                                    rating.ma))
+    if quiet or not findings:
+        text = "; ".join(quiet) if quiet else "it names no cell"
+        findings.append(Finding(bench, "PASS", f"a command, nothing to judge: {text}"))
+    return findings
+
+
+def read_cell(cell, library, netlist):
+    """The cell's own rating and the rated cells inside it; a netlist missing for a library cell fails, since
+    nothing then tells whether it is rated, and a name that is no library cell and has no netlist is the kit's."""
+    path = netlist(cell)
+    if not path.is_file() and cell not in library:
+        return None, {}
+    return netlist_rating(path, cell)
+
+
+def unrated(cell, inside):
+    if not inside:
+        return f"{cell} has no rating"
+    held = ", ".join(f"{name} ({rating.ma:g} mA)" for name, rating in inside.items())
+    return f"{cell} has no rating of its own and holds the rated {held}, which is not judged"
+
+
+def load_finding(bench, instance, cell, current, rating):
+    if current > rating.ma:
+        text = f"{current:g} mA of {rating.kind}, past its rating of {rating.ma:g} mA by {percent(current, rating.ma)}"
+        return Finding(bench, "OVER", text, instance, cell, current, rating.ma)
+    text = f"{current:g} mA of {rating.kind}, within its rating of {rating.ma:g} mA"
+    return Finding(bench, "PASS", text, instance, cell, current, rating.ma)
+
+
+def percent(current, rating):
+    return f"{100 * (current / rating - 1):.3g}%"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m guardtile.loads", description=__doc__.splitlines()[0])
+    parser.add_argument("config", help="a signoff configuration, its paths relative to the current folder")
+    parser.add_argument("--netlists", help="a folder of CELL.spice in place of the configuration's schematics")
+    arguments = parser.parse_args(argv)
+    try:
+        findings = judge(arguments.config, ".", arguments.netlists)
+    except CannotJudge as error:
+        print(f"loads CANNOT JUDGE {arguments.config}: {error}")
+        return CANNOT_JUDGE
+    except Exception as error:
+        traceback.print_exc(file=sys.stderr)
+        print(f"loads CRASH {arguments.config}: {type(error).__name__}: {error}")
+        return CRASH
+    widths = (max((len(f.bench) for f in findings), default=0),
+              max((len(f"{f.instance} {f.cell}".strip() or "-") for f in findings), default=0),
+              max((len(f.verdict) for f in findings), default=0))
+    for finding in findings:
+        print(finding.line(widths))
+    over = [f for f in findings if f.verdict == "OVER"]
+    unjudged = [f for f in findings if f.verdict == "CANNOT JUDGE"]
+    counts = (f"{len({f.bench for f in over})} of {len({f.bench for f in findings})} benches drive a cell past its "
+              f"rating, {len({f.bench for f in unjudged})} cannot be judged")
+    if over:
+        worst = over[0]
+        print(f"loads FAIL: {counts}; worst {worst.bench}: {worst.cell} ({worst.instance}) at {worst.current_ma:g} mA, "
+              f"rated for {worst.rating_ma:g} mA, past it by {percent(worst.current_ma, worst.rating_ma)}")
+        return OVER
+    if unjudged:
+        print(f"loads CANNOT JUDGE: {counts}; first {unjudged[0].bench}: {unjudged[0].text}")
+        return CANNOT_JUDGE
+    print(f"loads PASS: {counts}")
+    return PASS
+
+
+if __name__ == "__main__":
+    sys.exit(main())

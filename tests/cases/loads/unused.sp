@@ -1,0 +1,14 @@
+rfnmos_16x2 with a current that the deck never uses
+
+Xdut d g 0 0 rfnmos_16x2
+.csparam load_xdut_ma = 2.4
+Vd d 0 dc 0.6
+Vg g 0 dc 0.8
+
+.control
+dc Vg 0.3 1.2 2m
+let id_a = -2.4e-3
+meas dc vgs_v find v(g) when vd#branch=$&id_a
+.endc
+
+.end
