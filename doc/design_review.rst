@@ -20,7 +20,8 @@ has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 onwards were found while building the
 primitives.
 
-Status is given as of step 3b in the architecture's section Order of work. A
+Status is given as of step 3b in the architecture's section Order of work
+and the ratings repair that followed it. A
 row is covered when its test runs in CI now. An open row names the step that
 brings its test, and for C1 to C5 also the part that carries the fix.
 
@@ -357,11 +358,8 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        ``rfnmos_16x2``) and the mirror bench (0.8 mA) run above these
        ratings, which does not change their figures but shows that the
        input device must be sized for its current at 125 C.
-     - ``tests/test_layout.py`` and ``tests/test_mirror.py`` check the
-       ratings against hand values, a bus just too narrow and a stripe just
-       past the narrow-line limit, and the least-of-three pick with unequal
-       limits in both orders, in ``make test`` on commit ca64db9.
-     - covered for the wiring; the sizing limit stays open, step 4
+     - The tests of commit ca64db9 gave way to those of row S9.
+     - superseded by S9, which rates the wiring at the contacts' limit
    * - S3
      - The schematic and the extracted netlist rest on different forms of
        the kit's model. Our subcircuits leave ``pre_layout`` at its default
@@ -414,7 +412,8 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        least Metal1 area (M1.d), which the kit's DRC reported for
        ``rfnmos``, ``cascode`` and ``mirror`` alike.
      - low
-     - The finger devices refuse a finger under 0.47 um.
+     - The finger devices refuse a finger under 0.47 um, and since S9 any
+       finger outside 1 to 8 um.
      - ``tests/test_params.py``
      - covered
    * - S7
@@ -448,6 +447,51 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        signoff/cells.toml``, whose LVS and extraction pass the four test
        cells on commit b558845.
      - covered
+
+   * - S9
+     - Every finger device's wiring was rated at 0.15 mA per finger at
+       125 C, whatever its width, because one Metal2 stripe of 0.21 um per
+       island, feeding two fingers, carries 0.3 mA: ``rfnmos_16x2`` 2.4 mA
+       (0.075 mA/um), ``cascode_16x2`` 4.8 mA. The project's own fT bench
+       held ``rfnmos_16x2`` at 4.8 mA against that 2.4 mA rating, and the
+       mirror bench drew 0.8 mA from a 1:4 mirror rated for 0.6 mA, while the
+       LNA's input devices need about 0.2 mA/um at SS and 125 C (J_OPT
+       raised by the bias reference). The contacts alone carry 0.17 to
+       0.23 mA/um. The 1:4 mirror was also drawn ROOOO, so a linear gradient
+       did not cancel in its ratio.
+     - high
+     - Fixed on commit 8c7c8ec. Each island takes as many contact columns
+       as its fingers need at 0.2 mA/um, and everything else is drawn for
+       the contacts' current: Via1 and Via2 columns, one stripe that alone
+       leaves the strip (a source on Metal2, a drain on Metal3, since a
+       stacked stripe joined beside it would carry little behind 9 ohm vias),
+       the mirror's Metal1 reference path, and buses within the room LU.b
+       leaves. The islands widen to keep the stripes apart, the cascode's
+       drain stays bussed at its shielded end and keeps 0.25 um from its
+       input fingers, and ``rfnmos`` puts its upper gate heads below its
+       drain bus. ``rfnmos_16x2`` and ``cascode_16x2`` are rated for 7.2 mA,
+       ``rfnmos_8x4`` for 6.6 mA and the 1:4 mirror for 1.8 mA. The finger
+       devices take 1 to 8 um and up to 32 fingers and refuse the rest; the
+       mirror centres its reference fingers (1:4 is DOODRDOOD). Every bench
+       states its current, which a check holds to the cell's rating. The
+       cost is junction capacitance and area: Cdb of ``rfnmos_16x2`` rises
+       from 6.9 to 12.7 fF and its area from 107 to 296 um2, fT rises by
+       about 5% and the cascode's gain falls by 0.8 to 2 dB, with
+       ``cascode_mag`` at 13.48 dB and ``cascode_cfb`` at 0.892 fF at their
+       worst points. Past about 72 um of fingers LU.b leaves no room for
+       buses that carry 0.2 mA/um, so the largest devices of the range are
+       rated by their buses.
+     - ``tests/test_ratings.py`` (a hand count of contacts, vias and stripe
+       widths at every contact step of one device of each kind, the corners
+       of the range with the largest devices as listed misses),
+       ``tests/test_loads.py`` (a bench just past its rating, missing and
+       garbled ratings and currents, two overloads in both orders),
+       ``tests/test_cascode_drain.py`` with a deliberate test bug that adds
+       a drain bus below the source bus, ``tests/test_mirror.py`` for the
+       arrangement of odd and even ratios, and ``signoff run
+       signoff/cells.toml`` on commit 8c7c8ec.
+     - covered; devices of more than about 72 um of fingers fall short of
+       0.2 mA/um, listed misses
 
 What held
 ---------

@@ -39,17 +39,24 @@ print(cell.ports["G"].box)            # ports are data: name, metal, box in nm
 
 `rfnmos`, `cascode` and `mirror` are drawn on one diffusion strip with
 vertical fingers, and every gate is contacted at both ends on poly heads.
-Sources fall on Via1 and Metal2 stripes to a source bus below the strip.
-Drains rise to a drain bus that runs between the rows of gate heads above
-the strip, so no drain stripe crosses the bar of a gate whose heads lie
-beyond the bus. The cascode puts its input gate there and its cascode gate,
-an AC ground, below the bus. At the bottom the cascode gate passes under the
-input gate's Metal1 bar to a second row. Each input finger's drain island is
-the source of its own cascode finger, with no contact, so the middle node is
-as small as the poly rules allow. A wider cascode finger (`wf2`) needs a
-stepped diffusion, which is not drawn yet, so any `wf2` other than `wf` is
-refused. A finger is at least 0.47 um wide, because a narrower one leaves its
-Metal1 stripe under the least Metal1 area (M1.d).
+Each source island carries its current on a Metal2 stripe down to a source
+bus below the strip. Each drain island lifts its current through Via1 and
+Via2 rows along the finger onto a Metal3 stripe, which rises to a drain bus
+above the strip. The drain's Metal2 ends with the strip, so Metal3 alone
+carries the drain current out of it. `rfnmos` has its upper gate heads just
+above the strip, below the drain bus, where its poly is short, except with
+dummies, whose ties take that row. The cascode puts its input gate's upper
+heads beyond the drain bus and its cascode gate, an AC ground, below it, and
+at the bottom the cascode gate passes under the input gate's Metal1 bar to a
+second row. Each input finger's drain island is the source of its own
+cascode finger, with no contact, so the middle node is as small as the poly
+rules allow. Every finger device takes fingers of 1 to 8 um and at most 32
+fingers (32 pairs for the cascode, `nf_ref + nf_out` for the mirror), and
+refuses anything else, NaN and infinity included, with the range in its
+message. A wider cascode finger (`wf2`, from `wf` to twice `wf` and at most
+8 um) needs a stepped diffusion, which is not drawn yet, so the cascode cell
+refuses any `wf2` other than `wf`, and `cascode_netlist` writes the
+subcircuit alone for schematic studies.
 
 The cascode keeps its drain wiring off the input gate. The input gate's
 fingers pass under the drain bus and under the cascode gate's bar in row 0,
@@ -57,51 +64,145 @@ so a drain column or bus that faces them couples the output straight back to
 the input, past the cascode. The cascode gate's bar in the low row therefore
 widens into a Metal1 plate from the bar up to the top of the drain bus, a
 Metal1 rail on S runs along the strip one Metal1 space above its bottom edge
-and joins the source columns, and every drain column starts one space above
-that rail. The drain's Metal2 stripes are 0.6 um wide. The lifted column
-needs room for one contact, so a cascode finger is at least 0.99 um wide. In
-the netlist that `signoff extract signoff/cells.toml cascode_16x2` writes,
-the capacitance between D and G1 fell from 1.351 fF (four capacitors of
-0.338 fF, commit 65e8adc) to 0.278 fF (commit ca64db9). The plate, the rail
-and the wider buses of the 125 C rating below add to the other nets: G1's
-total capacitance rose from 14.75 to 22.08 fF (G1 to G2 3.61 to 8.28 fF, to B
-8.34 to 10.73 fF, to S 1.33 to 2.77 fF) and D's from 8.27 to 13.47 fF (D to
-G2 1.27 to 6.19 fF, to S 3.81 to 5.78 fF), in the same two extractions. Each device closes with a
-guard ring as B, 0.3 um outside everything else it draws: a ptap ring for
-nMOS, an ntap ring for pMOS.
+and joins the source columns, and every drain column starts one wide Metal1
+space (M1.e) above that rail. The drain is bussed at that shielded end only,
+and its stripes keep 0.25 um in plan from every input finger, the islands
+widening where a wide stripe would come nearer. `tests/test_cascode_drain.py`
+traces the drain, the input gate and the shield from their labels and finds
+no drain metal over or within 0.2 um of the input gate's poly and bars that
+the shield does not cover, and a deliberate test bug
+(`tests/faults/cascode_drain_bus_below.patch`) that adds a drain bus below
+the source bus fails it. In the netlist that `signoff extract
+signoff/cells.toml cascode_16x2` writes, the capacitance between D and G1
+fell from 1.351 fF (commit 65e8adc) to 0.278 fF (commit ca64db9) and is
+0.241 fF on commit 8c7c8ec. Each device closes with a guard ring as B,
+0.3 um outside everything else it draws: a ptap ring for nMOS, an ntap ring
+for pMOS.
 
 The mirror puts a diode-connected reference and an output device on one
-strip, and every gate is IREF. Each drain island is shared by the two fingers
-beside it, so the two devices are interleaved island by island. The reference
-islands are spread evenly among the output islands and mirrored about the
-centre of the strip where the counts allow (2:8 is OOOORROOOO). A device with
-an odd finger count takes a one-finger island at an end (1:4 is ROOOO), so an
-even `nf_ref` keeps the two centroids together. The reference drain islands
-are strapped on Metal1 to the gate bar below the strip, and the output drains
-rise to a Metal2 bus between the gate rows. A dummy finger at each end has
-its gate and its outer island on S. The pMOS mirror lies in NWell with pSD
-over its strip. The ratio nf_out / nf_ref must be a whole number.
+strip, and every active gate is IREF. Each drain island is shared by the two
+fingers beside it and the islands between them are S, so a lone reference
+finger cannot sit between two output fingers: one of them would share its
+drain island. The reference fingers therefore sit in the middle of the strip
+in two-finger islands, and an odd reference count lies between two inner
+dummy fingers. The output fingers are split equally on both sides in
+two-finger islands, and a side with an odd count takes a one-finger island
+at the end of the strip. With the end dummies, 1:4 is DOODRDOOD and 2:4 is
+DOORROOD. Where the output count is even the strip is mirrored about its
+centre and the two centroids are equal, so a linear gradient cancels in the
+ratio. Where it is odd, the interleaved strip, with the reference islands
+spread among the output islands and an odd count's one-finger island at an
+end, is drawn instead if it puts the centroids closer, or as close with
+fewer fingers, so 1:1 is DROD and 3:3 is DROORROD. The reference drain
+islands are strapped on Metal1 to the gate bar below the strip, and the
+output drains rise on Metal3 to a bus between the gate rows. Every dummy has
+its gate and its source on S, and the inner dummy beside a lone reference
+finger lies between the reference's drain island and an S island, so it is
+off. The pMOS mirror lies in NWell with pSD over its strip. The ratio
+nf_out / nf_ref must be a whole number.
 
-Each finger device rates its own wiring. From the contacts, vias and stripes
-it has drawn, it finds the largest drain current the wiring carries for 11
-years at 125 C, the specification's top temperature, sizes its buses for that
-current and writes the figure in `cell.params["imax_ma"]` and in the comment
-line that heads its subcircuit. The SG13G2 process specification (section
-2.15, Maximum Current Densities) gives its limits for 11 years at 105 C and
-no rule for another temperature, so the limits are taken as 0.5 of its
-figures at 125 C, an assumed factor: by Black's equation, with a current
-exponent of 2 and an activation energy of 0.9 eV, the current that lasts as
-long at 125 C is 0.50 of the one at 105 C (0.58 with 0.7 eV). Each column is
-rated by the least of its contacts, its Via1 cuts and its Metal2 stripe. At
-the least finger pitch a finger carries at most 0.15 mA, so a 16 x 2 um
-`rfnmos` is rated for 2.4 mA (0.075 mA/um). The cascode's drain columns have
-0.6 um stripes and four contacts at 2 um, so `cascode_16x2` is rated for
-4.8 mA. A bus is at most 10 um wide, which keeps the strip within 20 um of
-its guard ring (LU.b), and a wider device is then rated by its bus: a
-64 x 2 um cascode carries 10 mA. A mirror rates its output current. Its
-reference islands feed their current along Metal1, 0.18 mA at most in a line
-up to 0.36 um wide, so the 1:4 mirror of 2 um fingers is rated for 0.6 mA and
-the 2:4 mirror for 0.36 mA.
+#### Current ratings
+
+Each finger device rates its own wiring for 11 years at 125 C, the
+specification's top temperature, and writes the figure in
+`cell.params["imax_ma"]`, in the comment line that heads its subcircuit and,
+with the part that sets it and every column, in `cell.rating`. The SG13G2
+process specification (section 2.15, Maximum Current Densities) gives its
+limits for 11 years at 105 C and no rule for another temperature, so the
+limits are taken as 0.5 of its figures at 125 C, an assumed factor: by
+Black's equation, with a current exponent of 2 and an activation energy of
+0.9 eV, the current that lasts as long at 125 C is 0.50 of the one at 105 C
+(0.58 with 0.7 eV).
+
+The contacts set the ceiling. A contact carries 0.15 mA, and a column of
+them at 0.34 um pitch, shared by the two fingers beside it, gives 0.17 to
+0.23 mA/um depending on where the finger width falls between two contact
+steps. An island whose one column would carry less than 0.2 mA/um per
+finger, the input devices' optimum density raised by the bias reference at
+the slow hot corner, takes a second column (or a third, for the cascode's
+lifted drain at 1 um). Everything else is drawn for the current
+the contacts carry: as many Via1 and Via2 columns as carry it, the stripe
+wide enough for it (1 mA/um of Metal2 or Metal3 above 0.3 um), the
+mirror's reference strap, gate bar and connectors on Metal1 at 0.5 mA/um,
+and the buses for the sum of all fingers. The islands widen alike until
+neighbouring stripes keep their spaces. The current leaves each island on
+one layer because a Via1 or Via2 cut is 9 ohm (process specification,
+section 2.14) against about 0.4 ohm per um of a 0.21 um Metal2 stripe
+(88 mohm/sq), so a second stripe stacked over the first and joined to the
+bus beside it would take only a small part of the current and could not be
+counted. A bus may be as wide as LU.b allows between the strip and its
+guard ring, about 14 um beside 8 um fingers, and a larger device is rated by
+its buses. Every cell of the range then carries at least 0.2 mA/um up to
+about 72 um of fingers (9 fingers of 8 um, 20 of 4 um, all 32 of 2 um); the
+largest devices of the range fall short, which `tests/test_ratings.py` keeps
+as listed misses. A mirror rates its output current.
+
+`tests/test_ratings.py` counts the contacts, vias and stripe widths of one
+device of each kind in its drawing at every finger width from 1 to 8 um
+where one more contact fits, rates it by hand from them and compares the
+result with the generator's, which must name the contacts as the limit.
+
+| cell | rating before (commit 408f441) | rating after (commit 8c7c8ec) | set by |
+|---|---|---|---|
+| `rfnmos_1x1` | 0.3 mA | 0.45 mA | three contacts of one finger |
+| `rfnmos_4x2` | 0.6 mA | 1.8 mA | six contacts of two fingers |
+| `rfnmos_16x2` | 2.4 mA | 7.2 mA | six contacts of two fingers |
+| `rfnmos_8x4` | 1.2 mA | 6.6 mA | eleven contacts of two fingers |
+| `rfnmos_3x1_dummies` | 0.45 mA | 0.675 mA | three contacts of two fingers |
+| `cascode_1x2` | 0.6 mA | 0.6 mA | four contacts of the lifted drain of one finger |
+| `cascode_2x2` | 0.6 mA | 1.2 mA | two columns of four contacts of the lifted drain of two fingers |
+| `cascode_16x2` | 4.8 mA | 7.2 mA | six contacts of two fingers at the sources (the drains have two columns of four) |
+| `mirror_n_1x1_w2` | 0.15 mA | 0.45 mA of output | six contacts of the middle source island |
+| `mirror_n_1x4_w2` | 0.6 mA | 1.8 mA of output | six contacts of two output fingers |
+| `mirror_n_2x4_w2` | 0.36 mA | 1.8 mA of output | six contacts of two output fingers |
+| `mirror_p_1x2_w2` | 0.3 mA | 1.8 mA of output | six contacts of the one-finger output island |
+
+The ratings before come from `make build` on commit 408f441 and those after
+from `make build` on commit 8c7c8ec. The two 16-finger cells, figured at 27 C
+on the extracted netlist before the change (commit 408f441) and after it
+(commit 8c7c8ec), each by `signoff run signoff/cells.toml` (fT from the
+`rfnmos_ft` row's bench, gain, k and Cfb from the `cascode_mag` bench at
+24 GHz), at every point of the rows:
+
+| point | fT before | fT after | k before | k after | gain before | gain after | Cfb before | Cfb after |
+|---|---|---|---|---|---|---|---|---|
+| TT, -40 C | 60.1 GHz | 63.2 GHz | 0.928 | 1.141 | 21.12 dB MSG | 18.97 dB MAG | 0.769 fF | 0.741 fF |
+| TT, 27 C | 55.8 GHz | 58.7 GHz | 1.026 | 1.260 | 19.62 dB MAG | 17.67 dB MAG | 0.803 fF | 0.773 fF |
+| TT, 125 C | 47.9 GHz | 50.4 GHz | 1.292 | 1.593 | 16.14 dB MAG | 15.00 dB MAG | 0.873 fF | 0.842 fF |
+| SS, -40 C | 57.0 GHz | 59.9 GHz | 1.048 | 1.346 | 19.51 dB MAG | 17.46 dB MAG | 0.729 fF | 0.701 fF |
+| SS, 27 C | 52.1 GHz | 54.8 GHz | 1.181 | 1.519 | 17.71 dB MAG | 16.17 dB MAG | 0.755 fF | 0.725 fF |
+| SS, 125 C | 44.4 GHz | 46.7 GHz | 1.526 | 1.976 | 14.70 dB MAG | 13.48 dB MAG | 0.813 fF | 0.781 fF |
+| FF, -40 C | 61.4 GHz | 64.5 GHz | 0.863 | 1.024 | 21.29 dB MSG | 20.48 dB MAG | 0.801 fF | 0.772 fF |
+| FF, 27 C | 57.4 GHz | 60.4 GHz | 0.950 | 1.127 | 20.75 dB MSG | 18.72 dB MAG | 0.842 fF | 0.812 fF |
+| FF, 125 C | 49.3 GHz | 51.9 GHz | 1.185 | 1.410 | 16.93 dB MAG | 15.87 dB MAG | 0.924 fF | 0.892 fF |
+
+The terminal capacitances at TT and 27 C come from `benches/caps_rfnmos.sp`
+and `benches/caps_cascode.sp`, each at its cell's fT or gain bias, as
+-Im(Y) / omega at 1 GHz with one terminal driven and the others AC-grounded
+(the gate's current read for Cgs and Cgd, the source's for Cds, the bulk's
+for Cdb and Csb). The decks of commit 8c7c8ec were run by `signoff sim
+signoff/cells.toml caps_rfnmos --corner tt` (and `caps_cascode`) on the
+layout of commit 408f441 before and of commit 8c7c8ec after, on the
+extracted netlist, with `--schematic` for the last column:
+
+| figure | `rfnmos_16x2` before | after | schematic | `cascode_16x2` before | after | schematic |
+|---|---|---|---|---|---|---|
+| Cgs | 35.12 fF | 36.09 fF | 47.29 fF | 47.80 fF | 47.98 fF | 65.77 fF |
+| Cgd | 13.59 fF | 13.77 fF | 18.91 fF | 0.824 fF | 0.787 fF | 0.828 fF |
+| Cds | 11.68 fF | 13.32 fF | 4.05 fF | 5.97 fF | 6.77 fF | 0.13 fF |
+| Cdb | 6.91 fF | 12.65 fF | 10.69 fF | 6.63 fF | 11.13 fF | 10.42 fF |
+| Csb | 11.47 fF | 18.99 fF | 15.55 fF | 23.38 fF | 25.12 fF | 38.45 fF |
+
+The added metal costs area and junction capacitance. The wider islands
+nearly double the drain junction (Cdb of `rfnmos_16x2` rises by 5.7 fF, of
+`cascode_16x2` by 4.5 fF) and add 7.5 fF of source junction to
+`rfnmos_16x2`, and the buses, 7.2 um wide for 7.2 mA, make `rfnmos_16x2`
+296 um2 against 107 um2 and `cascode_16x2` 401 um2 against 260 um2 (the
+area figures of the same two runs). The gate's capacitances barely move and
+fT rises by about 5%, because the `rfnmos` gate no longer runs under its
+drain bus to the far row of heads. The cascode's gain falls by 0.8 to 2 dB,
+and its k rises above 1 at every point. Both rows still hold with margin:
+13.48 dB against 10 dB and 0.892 fF against 1.0 fF at their worst points.
 
 ### Guard ring
 
@@ -350,16 +451,16 @@ The rows of `signoff/cells.toml` are measured by our benches on the
 extracted cells at TT, SS and FF, 1.2 V, and -40, 27 and 125 C. Passives
 follow the transistors as in the LNA's specification, so SS takes the kit's
 wcs resistors and capacitors and FF its bcs ones. The worst points below come
-from `signoff run signoff/cells.toml` on commit d219a95, those of
-`cascode_mag` and `cascode_cfb` from the same command on commit ca64db9, and
-those of `spiral_l` and `spiral_q` from it on commit b558845.
+from `signoff run signoff/cells.toml` on commit 8c7c8ec for the finger
+devices and the spirals, and on commit d219a95 for the passives and the
+ring, whose cells have not changed since.
 
 | row | bench | worst point | limit |
 |---|---|---|---|
-| `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 44.4 GHz at SS, 125 C | at least 30 GHz |
-| `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 14.7 dB at SS, 125 C (k = 1.53, available gain) | at least 10 dB |
-| `cascode_cfb` | feedback capacitance -Im(Y12) / (2 pi f) at 24 GHz, same bench | 0.924 fF at FF, 125 C (0.729 fF at SS, -40 C) | at most 1.0 fF |
-| `mirror_ratio` | IOUT / IREF of the 1:4 nMOS mirror of 2 um fingers, 0.2 mA into IREF, IOUT at the voltage of IREF | 4.011 at FF, -40 C (4.008 at SS, 125 C) | 3.96 to 4.04 |
+| `rfnmos_ft` | fT from \|h21\| at 10 GHz, 16 x 2 um at 0.15 mA/um and 0.6 V | 46.7 GHz at SS, 125 C | at least 30 GHz |
+| `cascode_mag` | gain at 24 GHz, 16 x 2 um cascode at 3.5 mA, G2 at VDD | 13.48 dB at SS, 125 C (k = 1.98, available gain) | at least 10 dB |
+| `cascode_cfb` | feedback capacitance -Im(Y12) / (2 pi f) at 24 GHz, same bench | 0.892 fF at FF, 125 C (0.701 fF at SS, -40 C) | at most 1.0 fF |
+| `mirror_ratio` | IOUT / IREF of the 1:4 nMOS mirror of 2 um fingers, 0.2 mA into IREF, IOUT at the voltage of IREF | 4.0014 at SS, -40 C (4.0001 at FF, 125 C) | 3.96 to 4.04 |
 | `cmim_c` | capacitance from Im(Y) at 10 MHz, 4 x 4 units of 10 x 10 um | 2.678 pF at SS, 125 C (2.196 pF at FF, -40 C) | 2.135 to 2.717 pF |
 | `rppd_r` | DC resistance, six segments of 0.5 x 10 um | 28.12 kohm at FF, -40 C (35.05 kohm at SS, 125 C) | 20 to 100 kohm |
 | `guard_ring_c` | capacitance of the ntap ring around a 40 x 20 um box to the substrate | 8.65 fF at every corner | at most 10 fF |
@@ -370,41 +471,33 @@ those of `spiral_l` and `spiral_q` from it on commit b558845.
 The two bias rows, which hold each bench of `rfnmos_ft` and `cascode_mag` at
 its current, are met within 0.01%. The gain bench gives the stability factor
 k beside each gain: where k is at least 1 the figure is the maximum available
-gain (MAG), and where k is under 1 it is the maximum stable gain (MSG). The
-nine points of the extracted `cascode_16x2`, from `signoff run
-signoff/cells.toml` before the drain wiring left the input gate (commit
-65e8adc with the bench of commit ca64db9) and after it (commit ca64db9):
-
-| point | before: k, gain, Cfb | after: k, gain, Cfb |
-|---|---|---|
-| FF, -40 C | 0.692, 17.61 dB MSG, 1.883 fF | 0.863, 21.29 dB MSG, 0.801 fF |
-| FF, 27 C | 0.740, 17.18 dB MSG, 1.924 fF | 0.950, 20.75 dB MSG, 0.842 fF |
-| FF, 125 C | 0.880, 16.19 dB MSG, 2.007 fF | 1.185, 16.93 dB MAG, 0.924 fF |
-| TT, -40 C | 0.724, 17.34 dB MSG, 1.850 fF | 0.928, 21.12 dB MSG, 0.769 fF |
-| TT, 27 C | 0.778, 16.92 dB MSG, 1.884 fF | 1.026, 19.62 dB MAG, 0.803 fF |
-| TT, 125 C | 0.930, 15.91 dB MSG, 1.956 fF | 1.292, 16.14 dB MAG, 0.873 fF |
-| SS, -40 C | 0.783, 16.95 dB MSG, 1.810 fF | 1.048, 19.51 dB MAG, 0.729 fF |
-| SS, 27 C | 0.855, 16.46 dB MSG, 1.837 fF | 1.181, 17.71 dB MAG, 0.755 fF |
-| SS, 125 C | 1.040, 14.12 dB MAG, 1.895 fF | 1.526, 14.70 dB MAG, 0.813 fF |
-
-k stays under 1 at FF, -40 C, at FF, 27 C and at TT, -40 C. What is left of
-the feedback there is the devices' own: the gate-to-drain capacitance of the
-input fingers, across a cascode whose gm ro at 0.13 um is finite, which the
-layout cannot move, and the gain is highest at the cold and fast points. The
-issue that brought the repair asked for 0.3 fF of feedback capacitance at
-every point. The layout's own share meets it (0.278 fF), but the devices add
-0.53 fF in the extracted netlist and 0.70 fF in the schematic at TT and 27 C
+gain (MAG), and where k is under 1 it is the maximum stable gain (MSG). Since
+the ratings repair the extracted core has k above 1 at every point (the
+nine points are in the ratings table of Finger devices), so a stand-in with
+strong feedback (`tests/cases/mag/cascode_16x2_feedback.spice`) keeps the
+MSG branch of the bench compared. The feedback capacitance is mostly the
+devices' own: the gate-to-drain capacitance of the input fingers, across a
+cascode whose gm ro at 0.13 um is finite. The layout's own share between D
+and G1 is 0.241 fF (commit 8c7c8ec), but the devices add 0.53 fF in the
+extracted netlist and 0.70 fF in the schematic at TT and 27 C
 (`test_feedback_capacitance_of_the_cascode` on commit ca64db9), so the whole
-figure cannot reach 0.3 fF with these devices; the row is set at 1.0 fF with that
-reason, and `test_whole_feedback_capacitance_within_0p3_ff` in
-`tests/test_crosscheck.py` stays as a listed miss (an expected failure,
-printed by every pytest run).
+figure cannot reach the 0.3 fF that the cascode repair first asked for; the
+row is set at 1.0 fF with that reason, and
+`test_whole_feedback_capacitance_within_0p3_ff` in `tests/test_crosscheck.py`
+stays as a listed miss (an expected failure, printed by every pytest run).
 
-The benches run two devices above the 125 C rating of their wiring: the fT
-bench holds `rfnmos_16x2` at 4.8 mA against its 2.4 mA rating, and the mirror
-bench draws 0.8 mA from `mirror_n_1x4_w2`, rated for 0.6 mA. A bench runs for
-microseconds, so this says nothing about the figures, but the devices that
-the LNA uses must be sized for their currents at 125 C (step 4 of the plan).
+Each bench that drives a finger cell states the current it drives once, as
+`.param` or `.csparam load_xdut_ma = N` in mA, and runs at that number; the
+mirror bench states its output current and feeds a quarter of it into IREF.
+`python3 -m guardtile.loads signoff/cells.toml`, which `make rules` runs,
+compares each stated current with the rating that heads the cell's
+subcircuit and fails on an overload (the worst first), on a deck, netlist,
+rating or statement that is missing or garbled, and on a command bench that
+names a rated cell. A cell rated only inside another cell, like the
+`rfnmos_8x4` in the spiral test cells, is not judged. On commit 8c7c8ec every
+bench is within its cell's rating: the fT bench holds `rfnmos_16x2` at 4.8 mA
+of 7.2 mA, the gain bench `cascode_16x2` at 3.5 mA of 7.2 mA and the mirror
+bench `mirror_n_1x4_w2` at 0.8 mA of 1.8 mA.
 
 Magic extracts no resistance for a ring that holds no device. A ptap ring is
 the substrate node itself, and an ntap ring carries one capacitor to the
@@ -422,6 +515,7 @@ simulation in pytest.
 | `cascode_mag` | scikit-rf's maximum available or stable gain from the same Y-parameters | `tests/test_crosscheck.py` |
 | `cascode_cfb` | the sum of the extracted capacitors between D and G1 plus -Im(Y12) of the same netlist with those capacitors removed, from a second AC run, within 5%, on the extracted cell (0.803 against 0.803 fF at TT and 27 C on commit ca64db9, 0.1% apart; the swapped port gives 56 fF) and the schematic (0.701 fF both) | `tests/test_crosscheck.py` |
 | `mirror_ratio` | nf_out / nf_ref within 1%, on the extracted netlist and the schematic, for this mirror and a 1:2 pMOS mirror | `tests/test_hand_values.py` |
+| terminal capacitances (`caps_rfnmos`, `caps_cascode`, no row) | each deck on a stand-in of known capacitors and one-way couplings into the terminal it must not read, within 1%, with Cgs and Cgd unequal so a swap fails | `tests/test_caps_bench.py` |
 | `cmim_c` | 16 units of 1.5 fF/um2 and 40 aF/um from the kit's `cap_cmim` card (2.426 pF), plus at most 14 fF of TopMetal1 over Metal5 outside the plates from the interconnect file; the extracted array gives 2.437 pF | `tests/test_passive_benches.py` |
 | `rppd_r` | 260 ohm/sq over the card's widened width, 35 ohm um at each end of a segment, one 15 ohm contact at each head and the straps (31.49 kohm); the extracted string gives 31.38 kohm | `tests/test_passive_benches.py` |
 | `guard_ring_c` | the Metal1 fringe of the ring's 246 um of edges, 38 aF/um from the interconnect file, within 20% | `tests/test_hand_values.py` |
@@ -508,8 +602,11 @@ judged by `rings` with `--net VSS`, the net of their rings, and by all three
 checks. It prints one line for each cell
 and check and fails when any check fails or a GDS is missing. On commit
 d219a95 `rings` and `latchup` took 0.10 s over the 28 cells, and 0.01 s on
-the slowest cell (`cascode_16x2`). `make bench` times them on a 64-finger
-cascode (`rules_cascode_64x2_s`).
+the slowest cell (`cascode_16x2`). `make bench` times them on the largest
+cascode of the range, 32 pairs of 8 um fingers (`rules_cascode_32x8_s`).
+`make rules` then runs the bench current check `python3 -m guardtile.loads
+signoff/cells.toml` (see Results), which exits 0 to pass, 1 on an overload,
+2 when it cannot judge and 3 when it crashes.
 
 ## Faults
 
@@ -538,16 +635,19 @@ copy of the project.
 | `guardtile/cellset.py` | the cells that `make` builds |
 | `guardtile/spiral.py` | the spiral's geometry, its pi model and the writer of `models/inductor2.spice` |
 | `guardtile/rules/` | the own checks `rings`, `latchup` and `spiral_path`, and the driver that `make rules` runs |
+| `guardtile/loads.py` | the check that holds every bench's current to the rating of the cell it drives |
 | `models/inductor2.spice` | the spiral model, written by `python3 -m guardtile.spiral` and committed; `make build` writes it again to `build/model/` for `[[rebuilt]]` |
 | `benches/` | ngspice decks and commands that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |
 | `tests/` | pytest suites, the layouts and stack files that they read in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the spiral note and the CI stage times |
 
-`make bench` times the generators on one core: a 64-finger cascode, a
-three-turn spiral and the whole cell set, drawn and written to GDS and SPICE,
-`rings` and `latchup` on the cascode, and the extraction route on the
-three-turn spiral's test cell. A three-turn spiral (w = 6 um, s = 2 um,
+`make bench` times the generators on one core: the largest cascode of the
+range, a three-turn spiral and the whole cell set, drawn and written to GDS
+and SPICE, `rings` and `latchup` on the cascode, and the extraction route on
+the three-turn spiral's test cell. A three-turn spiral (w = 6 um, s = 2 um,
 d = 60 um) takes 0.051 s, against a goal of 1 s (`make bench` on commit
 e659d35), and the route 3.97 s on its test cell, against a goal of
-2 minutes (`make bench` on commit b558845).
+2 minutes (`make bench` on commit b558845). The largest cascode of the
+range is drawn in 0.054 s and judged by `rings` and `latchup` in 0.053 s,
+against goals of 1 s and 10 s (`make bench` on commit 8c7c8ec).

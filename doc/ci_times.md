@@ -1,22 +1,22 @@
 # CI stage times
 
-The run is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit f21d0f8,
+The run is `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8c7c8ec,
 with HOME an empty folder and the locked specification beside the clone,
 pinned to two of the machine's eight cores. CPU is user plus system time of
 the stage and its children, as bash's `time` printed it. The plan's budgets
-are in core-minutes for two cores. The whole run took 162 s wall and 230 s
-of CPU.
+are in core-minutes for two cores. The stages below add up to 188 s wall and
+258 s of CPU.
 
 | stage | wall | CPU | budget |
 |---|---|---|---|
 | installs | 2 s | not measured | 3 min wall |
-| build (36 cells and the spiral model, then the extraction route on the 4 spiral test cells) | 12.3 s | 20.9 s | 10 core-min with the own checks and pytest |
-| own checks (`make rules`, 80 checks) | 1.4 s | 1.5 s | 10 core-min with build and pytest |
-| pytest (753 tests and one listed miss) | 74.8 s | 84.8 s | 10 core-min with build and the own checks |
-| `signoff run signoff/cells.toml`, its two faults included | 70.1 s | 119.4 s | 10 core-min, and 30 core-min for faults |
-| `signoff run signoff/lna24.toml` | 0.6 s | 0.7 s | 40 core-min |
+| build (36 cells and the spiral model, then the extraction route on the 4 spiral test cells) | 13.0 s | 19.4 s | 10 core-min with the own checks and pytest |
+| own checks (`make rules`, 80 checks and the bench current check) | 2.0 s | 2.1 s | 10 core-min with build and pytest |
+| pytest (929 tests and five listed misses) | 90.8 s | 103.0 s | 10 core-min with build and the own checks |
+| `signoff run signoff/cells.toml`, its two faults included | 79.0 s | 140.3 s | 10 core-min, and 30 core-min for faults |
+| `signoff run signoff/lna24.toml` | 0.8 s | 0.9 s | 40 core-min |
 
-The faults of `signoff/cells.toml` took 34 s of the cells stage, as its
+The faults of `signoff/cells.toml` took 36 s of the cells stage, as its
 report line printed; each fault's `make build` now runs the extraction route
 as well. The route's Magic runs share the cores, one cell to a core. The
 packages were already installed on this machine, so the install stage above
