@@ -1,24 +1,13 @@
 """Current mirror on one diffusion strip: a diode-connected reference and an output device.
 
-Each drain island is shared by the two fingers beside it and every other
-island is S, so a lone reference finger cannot sit between two output
-fingers: one of them would have to share its drain island, IREF. The strip is
-built from runs of fingers of one device in two-finger islands, and dummy
-fingers, whose gates and sources are on S.
-
-The reference fingers sit in the middle of the strip, an odd count between
-two dummy fingers, and the output fingers are split equally on both sides,
-each side in two-finger islands with an odd side's one-finger island at the
-end of the strip, so 1:4 is OODRDOO. This is drawn unless the interleaved
-arrangement, in which the reference islands are spread among the output
-islands and an odd count takes a one-finger island at an end, puts the
-centroids of the two devices closer together in finger pitches, or as close
-with fewer fingers, so 1:1 is RO and 3:3 is ROORRO. Where the output count is
-even, the centred arrangement is mirrored about the centre of the strip and
-the centroids are equal.
-
-Every active gate is IREF, and each reference drain island is strapped on
-Metal1 to the gate bar below the strip.
+Each drain island is shared by the two fingers beside it, so a lone reference
+finger cannot sit between two output fingers. The reference fingers sit in
+the middle of the strip in two-finger islands, an odd count between two dummy
+fingers, with the output fingers split equally on both sides (1:4 is
+OODRDOO). Where the output count is odd, the interleaved arrangement is drawn
+instead if it puts the two centroids closer in finger pitches, or as close
+with fewer fingers. Every active gate is IREF, and each reference drain island
+is strapped on Metal1 to the gate bar below the strip.
 """
 
 import math
