@@ -17,6 +17,8 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
+from guardtile import extracted
+
 PASS = 0
 OVER = 1
 CANNOT_JUDGE = 2
@@ -66,15 +68,13 @@ class Finding:
         return f"{self.bench:<{widths[0]}}  {where:<{widths[1]}}  {self.verdict:<{widths[2]}}  {self.text}"
 
 
-def spice_lines(text):
-    """The lines of a deck or netlist after its title, with continuations joined."""
-    lines = []
-    for raw in text.splitlines()[1:]:
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
+def deck_lines(path):
+    """The lines of a deck after its title, without comments and with continuations joined."""
+    text = path.read_text().split("\n", 1)
+    try:
+        return extracted.logical_lines(text[1] if len(text) > 1 else "")
+    except extracted.NetlistError as error:
+        raise CannotJudge(f"{path}: {error}") from None
 
 
 def netlist_words(line):
@@ -189,8 +189,7 @@ def stated_current(lines, instance):
     if not PLAIN.match(value):
         raise CannotJudge(f"states a garbled current {name} = {value}: it must be a plain number of mA")
     used = re.compile(rf"(?<![\w.]){re.escape(name)}(?!\w)", re.IGNORECASE)
-    if not any(used.search(line) for index, line in enumerate(lines)
-               if index != where and not line.lstrip().startswith("*")):
+    if not any(used.search(line) for index, line in enumerate(lines) if index != where):
         raise CannotJudge(f"states {name} = {value} but never uses it, so it may run at another current")
     return float(value)
 
@@ -250,7 +249,10 @@ def judge(config_path, root=".", netlists=None):
 def judge_deck(bench, path, library, netlist):
     if not path.is_file():
         return [Finding(bench, "CANNOT JUDGE", f"the deck {path} is missing")]
-    lines = spice_lines(path.read_text())
+    try:
+        lines = deck_lines(path)
+    except CannotJudge as error:
+        return [Finding(bench, "CANNOT JUDGE", str(error))]
     findings, quiet = [], []
     for instance, cell in instances(lines):
         try:

@@ -224,10 +224,9 @@ RPPD_MODEL = "rppd"
 
 # thin-oxide nMOS model (sg13_lv_nmos in the kit's ngspice library)
 NMOS_MODEL = "sg13_lv_nmos"
-NMOS_W_MIN = 150         # the model's wmin
 NMOS_L_MIN = GAT_LENGTH_MIN
 
-# thin-oxide pMOS model (sg13_lv_pmos in the kit's ngspice library), with the nMOS card's wmin and least length
+# thin-oxide pMOS model (sg13_lv_pmos in the kit's ngspice library), with the nMOS card's least length
 PMOS_MODEL = "sg13_lv_pmos"
 
 

@@ -6,9 +6,9 @@ from guardtile.netlist import Subckt, um
 from guardtile.primitives import fingers, params
 
 
-def cascode_width2(wf, wf2):
-    """The cascode finger's width in nm: from wf to twice wf and at most 8 um, wf where not given."""
-    width = params.finger_width("wf", wf)
+def cascode_width2(width, wf2):
+    """The cascode finger's width in nm: from the input finger's width (nm) to twice it and at most 8 um, that
+    width where wf2 is not given."""
     if wf2 is None:
         return width
     most = min(2 * width, params.FINGER_W_MAX)
@@ -30,7 +30,7 @@ def cascode_netlist(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: f
     """The cascode's subcircuit alone, for schematic studies of a wider cascode finger, which is not drawn yet."""
     params.check_fingers("nf", nf)
     width = params.finger_width("wf", wf)
-    width2 = cascode_width2(wf, wf2)
+    width2 = cascode_width2(width, wf2)
     length = params.gate_length(l)
     if name is None:
         name = f"cascode_{nf}x{params.size_name(wf)}_w2{params.size_name(width2 / 1000)}"
@@ -42,7 +42,7 @@ def cascode(nf: int = 2, wf: float = 2.0, wf2: float | None = None, l: float = 0
     params.check_kit(kit)
     params.check_fingers("nf", nf)
     width = params.finger_width("wf", wf)
-    if cascode_width2(wf, wf2) != width:
+    if cascode_width2(width, wf2) != width:
         raise ValueError(f"wf2 = {wf2} um differs from wf = {wf} um: the stepped diffusion is not drawn yet, "
                          "so a wider cascode finger is a netlist option only (cascode_netlist)")
     length = params.gate_length(l)

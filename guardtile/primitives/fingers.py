@@ -101,10 +101,14 @@ class Rating:
     columns: list = field(default_factory=list)
 
 
+# a dummy finger, its top head in the low row and its bottom head in row 1, its gate tied to the nearest S island
+DUMMY = Finger("dummy", bottom=1, top="low")
+DUMMY_TIES = {"dummy": "S"}
+
+
 def with_dummies(islands, gates):
     """Adds a dummy finger at each end of a strip, its gate and outer island on S, and returns the tie map."""
-    dummy = Finger("dummy", bottom=1, top="low")
-    return ["S", *islands, "S"], [dummy, *gates, dummy], {"dummy": "S"}
+    return ["S", *islands, "S"], [DUMMY, *gates, DUMMY], DUMMY_TIES
 
 
 def head_overhang(length):
@@ -220,29 +224,29 @@ def place_columns(columns, islands, gates, length, bare_width, clear_of=None):
     clear_of: a gate net whose fingers every drain stripe keeps DRAIN_CLEARANCE from in plan.
     """
     counts = {column.index: column.contact_columns for column in columns}
+
+    def centre(spans, column):
+        return contact_center(spans[column.index], column.index == 0, column.index == len(islands) - 1,
+                              column.contact_columns)
+
     spans, _ = tiler.strip(islands, [g.net for g in gates], length, bare_width, counts)
     extra = 0
     for a, b in zip(columns, columns[1:]):
-        first = contact_center(spans[a.index], a.index == 0, False, a.contact_columns)
-        second = contact_center(spans[b.index], False, b.index == len(islands) - 1, b.contact_columns)
         needed = (a.metal1 + b.metal1) // 2 + metal1_space(a.metal1, b.metal1)
         if a.metal2 and b.metal2:
             needed = max(needed, (a.metal2 + b.metal2) // 2 + metal2_space(a.metal2, b.metal2))
-        extra = max(extra, needed - (second - first))
-    # and the Metal3 stripes of neighbouring drains
+        extra = max(extra, needed - (centre(spans, b) - centre(spans, a)))
+    # and the Metal3 stripes of neighbouring drains, which every island between them moves apart
     drains = [c for c in columns if c.metal3]
     for a, b in zip(drains, drains[1:]):
-        first = contact_center(spans[a.index], a.index == 0, False, a.contact_columns)
-        second = contact_center(spans[b.index], False, b.index == len(islands) - 1, b.contact_columns)
         needed = (a.metal3 + b.metal3) // 2 + metal2_space(a.metal3, b.metal3)
         islands_between = sum(1 for c in columns if a.index <= c.index < b.index)
-        extra = max(extra, -(-(needed - (second - first)) // islands_between))
+        extra = max(extra, -(-(needed - (centre(spans, b) - centre(spans, a))) // islands_between))
     extra = -(-extra // (2 * tech.GRID)) * 2 * tech.GRID
     while True:
         island_spans, gate_spans = tiler.strip(islands, [g.net for g in gates], length, bare_width, counts, extra)
         for column in columns:
-            column.center = contact_center(island_spans[column.index], column.index == 0,
-                                           column.index == len(islands) - 1, column.contact_columns)
+            column.center = centre(island_spans, column)
         # Widening every island by extra moves a drain's neighbouring gates half of it further away.
         deficit = 0
         for column in drains if clear_of else ():
@@ -372,7 +376,7 @@ def draw_ties(cell, rows, heads, tied, columns):
     bar_trim = tech.CONT_POLY_ENCLOSE - tech.M1_ENDCAP
     lowest = {}
     for net, island_net in tied.items():
-        for hx0, hx1, finger in heads[net]:
+        for hx0, hx1, finger in heads.get(net, []):
             candidates = [c for c in columns if c.net == island_net and not c.strapped]
             nearest = min(candidates, key=lambda c: abs(c.center - (hx0 + hx1) // 2))
             center = nearest.center

@@ -157,12 +157,11 @@ def mirror(polarity: str = "n", nf_ref: int = 1, nf_out: int = 4, wf: float = 2.
     cell = Cell.new(name, ("IREF", "IOUT", "S", "B"), polarity=polarity, nf_ref=nf_ref, nf_out=nf_out,
                     wf=wf, l=l, dummies=dummies, pattern=roles)
 
-    # strip, wiring and rating; every dummy is drawn as fingers.with_dummies draws one, its gate tied to S
-    _, (dummy_finger, _), tied = fingers.with_dummies([], [])
-    gates = [dummy_finger if role == "D" else fingers.Finger("IREF", bottom=0, top="high") for role in roles]
+    # strip, wiring and rating
+    gates = [fingers.DUMMY if role == "D" else fingers.Finger("IREF", bottom=0, top="high") for role in roles]
     paths = nf_ref + nf_out
     boxes, cell.rating = fingers.draw(cell, islands, gates, width, length, {"IREF": "both"}, "IOUT", "S", paths,
-                                      tied=tied if "D" in roles else None, strapped={"IREF": "IREF"})
+                                      tied=fingers.DUMMY_TIES, strapped={"IREF": "IREF"})
 
     # pSD over the whole pMOS device, at least pSD.c beside the strip and pSD.i beyond its gates
     if polarity == "p":
