@@ -1,12 +1,15 @@
-"""Holds every bench's current to the rating of the finger cell it drives: python3 -m guardtile.loads CONFIG.
+"""Holds every bench's current to the rating of each finger device it drives: python3 -m guardtile.loads CONFIG.
 
 A finger cell heads its subcircuit with its rating ("* wiring carries at most
-2.4 mA of drain current ..."), and a bench deck states the current it drives
-through each rated instance once, as .param or .csparam load_INSTANCE_ma in
-mA, and uses it, so the figure judged is the one the deck runs at. The check
-reads the benches of a signoff configuration and the cells' netlists, prints
-the worst overload first, and exits 0 to pass, 1 on an overload, 2 when it
-cannot judge and 3 when it crashes.
+2.4 mA of drain current ..."), and we walk the subcircuits in the netlist of
+the cell that a bench drives to find every rated device at any depth, the cell
+itself included. The deck states the current through each one once, as .param
+or .csparam load_PATH_ma in mA, PATH being the instance names from the bench
+down to the device in lower case joined by underscores (load_xdut_ma for the
+cell Xdut itself, load_xdut_xdev_ma for the Xdev inside it), and uses it, so
+the figure judged is the one the deck runs at. The check prints the worst
+overload first and exits 0 to pass, 1 on an overload, 2 when it cannot judge
+and 3 when it crashes.
 """
 
 import argparse
@@ -29,12 +32,10 @@ SCHEMATIC = "build/netlist/{cell}.spice"
 NUMBER = r"(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RATING_START = re.compile(r"^\*\s*wiring\s+carries\b", re.IGNORECASE)
 RATING = re.compile(rf"^\*\s*wiring carries at most ({NUMBER}) mA of (drain|output) current for \S.*$")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
 MOS = re.compile(r"^\s*[xm]\S*\s.*\bsg13_(?:lv|hv)_[np]mos\b", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.(?:cs)?param\s+(.*)$", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
-LOAD_NAME = re.compile(r"^load_(\w+)_ma$", re.IGNORECASE)
+LOAD_NAME = re.compile(r"^load_\w+_ma$", re.IGNORECASE)
 PLAIN = re.compile(rf"^{NUMBER}$")
 
 
@@ -46,6 +47,29 @@ class CannotJudge(Exception):
 class Rating:
     ma: float
     kind: str        # "drain current" or "output current"
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name: str
+    rating: Rating | None
+    instances: tuple     # (instance, cell) of each X line
+
+
+@dataclass(frozen=True)
+class Device:
+    """A rated subcircuit at some depth of a driven cell, with the instance names that lead to it."""
+    path: tuple
+    cell: str
+    rating: Rating
+
+    @property
+    def instance(self):
+        return ".".join(self.path)
+
+    @property
+    def statement(self):
+        return "load_" + "_".join(name.lower() for name in self.path) + "_ma"
 
 
 @dataclass
@@ -82,40 +106,45 @@ def netlist_words(line):
     return re.split(r";|\s\$\s", line, maxsplit=1)[0].split()
 
 
-def netlist_rating(path, cell):
-    """The rating that heads CELL's own subcircuit in PATH, None for a cell that has none and needs none, and the
-    rated subcircuits that it holds inside, as {name: Rating}."""
-    path = Path(path)
-    if not path.is_file():
-        raise CannotJudge(f"the netlist of {cell} is missing ({path})")
-    lines = path.read_text().splitlines()
-    own = None
-    inside = {}
-    for index, line in enumerate(lines):
-        match = SUBCKT.match(line)
-        if not match:
-            continue
-        name = match.group(1)
-        heading = []
-        for above in reversed(lines[:index]):
-            if not above.startswith("*"):
-                break
-            heading.append(above)
-        body = []
-        for below in lines[index + 1:]:
-            if ENDS.match(below):
-                break
-            body.append(below)
-        rating = read_rating(path, name, heading, body)
-        if name.lower() == cell.lower():
-            if own is not None:
-                raise CannotJudge(f"{path} holds the subcircuit {cell} twice")
-            own = (rating,)
-        elif rating is not None:
-            inside[name] = rating
-    if own is None:
-        raise CannotJudge(f"{path} holds no subcircuit {cell}")
-    return own[0], inside
+def read_netlist(path):
+    """Every subcircuit of a netlist, by its name in lower case, with the rating that heads it."""
+    text = path.read_text()
+    raw = text.splitlines()
+    try:
+        lines = extracted.numbered_lines(text)
+    except extracted.NetlistError as error:
+        raise CannotJudge(f"{path}: {error}") from None
+    found, current = {}, None
+    for number, line in lines:
+        words = netlist_words(line)
+        head = words[0].lower() if words else ""
+        if head in (".include", ".inc", ".lib"):
+            raise CannotJudge(f"{path} line {number} reads another file ({line}), but a cell's netlist must hold "
+                              f"every subcircuit that the cell uses")
+        if head == ".subckt":
+            if len(words) < 2:
+                raise CannotJudge(f"{path} line {number} opens a subcircuit with no name")
+            if current:
+                raise CannotJudge(f"{path} opens {words[1]} inside the subcircuit {current[0]}")
+            current = (words[1], number, [])
+        elif head == ".ends":
+            if not current:
+                raise CannotJudge(f"{path} line {number} ends a subcircuit that it never opened")
+            name, start, body = current
+            if name.lower() in found:
+                raise CannotJudge(f"{path} holds the subcircuit {name} twice")
+            heading = []
+            for above in reversed(raw[:start - 1]):
+                if not above.startswith("*"):
+                    break
+                heading.append(above)
+            found[name.lower()] = Subcircuit(name, read_rating(path, name, heading, body), tuple(instances(body)))
+            current = None
+        elif current:
+            current[2].append(line)
+    if current:
+        raise CannotJudge(f"{path} never ends the subcircuit {current[0]}")
+    return found
 
 
 def read_rating(path, name, heading, body):
@@ -137,7 +166,8 @@ def read_rating(path, name, heading, body):
 
 
 def instances(lines):
-    """(instance, cell) for every X line outside .control, the cell being its last word that is no assignment."""
+    """(instance, cell) for every X line outside .control, the cell being its last word once the assignments are
+    taken out."""
     found = []
     control = False
     for line in lines:
@@ -150,14 +180,46 @@ def instances(lines):
         elif head == ".endc":
             control = False
         elif not control and head.startswith("x"):
-            cells = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+            cells = [word for word in ASSIGNMENT.sub(" ", " ".join(words[1:])).split() if word.lower() != "params:"]
             if cells:
                 found.append((words[0], cells[-1]))
     return found
 
 
+def rated_devices(cell, path, library, netlist):
+    """Every rated device of the cell reached by the instance names in path, the cell itself first and then in
+    the order of its netlist at any depth. A netlist missing for a library cell fails, since nothing then tells
+    whether it is rated, and a name that is no library cell and has no netlist is the kit's."""
+    library = {name.lower() for name in library}
+    where = netlist(cell)
+    if not where.is_file():
+        if cell.lower() in library:
+            raise CannotJudge(f"the netlist of {cell} is missing ({where})")
+        return []
+    subcircuits = read_netlist(where)
+    if cell.lower() not in subcircuits:
+        raise CannotJudge(f"{where} holds no subcircuit {cell}")
+    devices = []
+
+    def walk(subcircuit, names, above):
+        if subcircuit.rating:
+            devices.append(Device(names, subcircuit.name, subcircuit.rating))
+        for instance, used in subcircuit.instances:
+            inner = subcircuits.get(used.lower())
+            if inner is None:
+                if used.lower() in library:
+                    raise CannotJudge(f"{where} holds no subcircuit {used}, which {subcircuit.name} uses as {instance}")
+                continue
+            if used.lower() in above:
+                raise CannotJudge(f"{where} uses {inner.name} inside itself ({instance} in {subcircuit.name})")
+            walk(inner, (*names, instance), above | {used.lower()})
+
+    walk(subcircuits[cell.lower()], tuple(path), {cell.lower()})
+    return devices
+
+
 def statements(lines):
-    """{instance in lower case: [(value text, line index)]} from every .param and .csparam of load_INSTANCE_ma;
+    """{name in lower case: [(value text, line index)]} from every .param and .csparam of a load_..._ma figure;
     a parameter line that names such a figure and holds anything but assignments comes under ""."""
     found = {}
     for index, line in enumerate(lines):
@@ -167,22 +229,20 @@ def statements(lines):
         if ASSIGNMENT.sub("", match.group(1)).strip():
             found.setdefault("", []).append((line.strip(), index))
         for name, value in ASSIGNMENT.findall(match.group(1)):
-            load = LOAD_NAME.match(name)
-            if load:
-                found.setdefault(load.group(1).lower(), []).append((value, index))
+            if LOAD_NAME.match(name):
+                found.setdefault(name.lower(), []).append((value, index))
     return found
 
 
-def stated_current(lines, instance):
-    """The current that the deck states for an instance, in mA, or raises CannotJudge."""
-    name = f"load_{instance.lower()}_ma"
-    found = statements(lines)
+def stated_current(lines, found, device):
+    """The current that the deck states for a device, in mA, or raises CannotJudge."""
+    name = device.statement
     if "" in found:
         raise CannotJudge(f"garbled statement of a current: {found[''][0][0]!r}")
-    given = found.get(instance.lower(), [])
+    given = found.get(name, [])
     if not given:
-        raise CannotJudge(f"states no current for {instance}: it needs a line .param (or .csparam) {name} = N, in mA, "
-                          f"that the deck uses")
+        raise CannotJudge(f"states no current for {device.instance}: it needs a line .param (or .csparam) {name} = N, "
+                          f"in mA, that the deck uses")
     if len(given) > 1:
         raise CannotJudge(f"states {name} {len(given)} times")
     value, where = given[0]
@@ -253,23 +313,30 @@ def judge_deck(bench, path, library, netlist):
         lines = deck_lines(path)
     except CannotJudge as error:
         return [Finding(bench, "CANNOT JUDGE", str(error))]
-    findings, quiet = [], []
+    found = statements(lines)
+    findings, quiet, named = [], [], {}
     for instance, cell in instances(lines):
         try:
-            rating, inside = read_cell(cell, library, netlist)
+            devices = rated_devices(cell, (instance,), library, netlist)
         except CannotJudge as error:
             findings.append(Finding(bench, "CANNOT JUDGE", str(error), instance, cell))
             continue
-        if rating is None:
-            quiet.append(unrated(cell, inside))
-            continue
-        try:
-            current = stated_current(lines, instance)
-        except CannotJudge as error:
-            findings.append(Finding(bench, "CANNOT JUDGE", f"{path} {error}; {cell} is rated for {rating.ma:g} mA "
-                                                           f"of {rating.kind}", instance, cell, 0.0, rating.ma))
-            continue
-        findings.append(load_finding(bench, instance, cell, current, rating))
+        if not devices:
+            quiet.append(f"{cell} has no rating")
+        for device in devices:
+            try:
+                # Refuse two instance paths that join to one name (Xa_xb.Xc and Xa.Xb_xc), since no
+                # statement could tell them apart.
+                other = named.setdefault(device.statement, device.instance)
+                if other != device.instance:
+                    raise CannotJudge(f"names {other} and {device.instance} alike, as {device.statement}")
+                current = stated_current(lines, found, device)
+            except CannotJudge as error:
+                text = f"{path} {error}; {device.cell} is rated for {device.rating.ma:g} mA of {device.rating.kind}"
+                findings.append(Finding(bench, "CANNOT JUDGE", text, device.instance, device.cell, 0.0,
+                                        device.rating.ma))
+                continue
+            findings.append(load_finding(bench, device.instance, device.cell, current, device.rating))
     if quiet or not findings:
         text = "; ".join(quiet) if quiet else f"{path} instantiates no cell"
         findings.append(Finding(bench, "PASS", f"nothing to judge: {text}"))
@@ -277,42 +344,27 @@ def judge_deck(bench, path, library, netlist):
 
 
 def judge_command(bench, entry, library, netlist):
-    """A command states no current, so a rated cell that it names cannot be judged."""
+    """A command states no current, so a cell that it names and that is rated or holds a rated device at any
+    depth cannot be judged."""
     named = [entry["cell"]] if "cell" in entry else []
     named += [word for word in str(entry["command"]).split() if word in library and word not in named]
     findings, quiet = [], []
     for cell in named:
         try:
-            rating, inside = read_cell(cell, library, netlist)
+            devices = rated_devices(cell, (), library, netlist)
         except CannotJudge as error:
             findings.append(Finding(bench, "CANNOT JUDGE", str(error), "", cell))
             continue
-        if rating is None:
-            quiet.append(unrated(cell, inside))
-        else:
-            findings.append(Finding(bench, "CANNOT JUDGE", f"a command states no current, and {cell} is rated for "
-                                                           f"{rating.ma:g} mA of {rating.kind}", "", cell, 0.0,
-                                    rating.ma))
+        if not devices:
+            quiet.append(f"{cell} has no rating")
+        for device in devices:
+            held = f"{cell} holds {device.cell} as {device.instance}," if device.path else f"{cell} is"
+            text = f"a command states no current, and {held} rated for {device.rating.ma:g} mA of {device.rating.kind}"
+            findings.append(Finding(bench, "CANNOT JUDGE", text, device.instance, device.cell, 0.0, device.rating.ma))
     if quiet or not findings:
         text = "; ".join(quiet) if quiet else "it names no cell"
         findings.append(Finding(bench, "PASS", f"a command, nothing to judge: {text}"))
     return findings
-
-
-def read_cell(cell, library, netlist):
-    """The cell's own rating and the rated cells inside it; a netlist missing for a library cell fails, since
-    nothing then tells whether it is rated, and a name that is no library cell and has no netlist is the kit's."""
-    path = netlist(cell)
-    if not path.is_file() and cell not in library:
-        return None, {}
-    return netlist_rating(path, cell)
-
-
-def unrated(cell, inside):
-    if not inside:
-        return f"{cell} has no rating"
-    held = ", ".join(f"{name} ({rating.ma:g} mA)" for name, rating in inside.items())
-    return f"{cell} has no rating of its own and holds the rated {held}, which is not judged"
 
 
 def load_finding(bench, instance, cell, current, rating):
