@@ -606,17 +606,24 @@ row is set at 1.0 fF with that reason, and
 stays as a listed miss (an expected failure, printed by every pytest run).
 
 Each bench that drives a finger cell states the current it drives once, as
-`.param` or `.csparam load_xdut_ma = N` in mA, and runs at that number; the
+`.param` or `.csparam load_xdut_ma = N` in mA, and runs at that number. The
 mirror bench states its output current and feeds a quarter of it into IREF.
-`python3 -m guardtile.loads signoff/cells.toml`, which `make rules` runs,
-compares each stated current with the rating that heads the cell's
-subcircuit and fails on an overload (the worst first), on a deck, netlist,
-rating or statement that is missing or garbled, and on a command bench that
-names a rated cell. A cell rated only inside another cell, like the
-`rfnmos_8x4` in the spiral test cells, is not judged. On commit 8c7c8ec every
-bench is within its cell's rating: the fT bench holds `rfnmos_16x2` at 4.8 mA
-of 7.2 mA, the gain bench `cascode_16x2` at 3.5 mA of 7.2 mA and the mirror
-bench `mirror_n_1x4_w2` at 0.8 mA of 1.8 mA.
+A rated device inside the driven cell is stated by its instance path, the
+names in lower case joined by underscores, so the `rfnmos_8x4` that a spiral
+test cell holds as `Xdev` is stated as `load_xdut_xdev_ma`, and a device `Xin`
+inside `Xcore` of the cell would be `load_xdut_xcore_xin_ma`. The spiral bench
+holds its device off and feeds the drain from a current source of the stated
+0 mA. `python3 -m guardtile.loads signoff/cells.toml`, which `make rules`
+runs, walks the subcircuits in the netlist of each driven cell, compares each
+stated current with the rating that heads the device's subcircuit and fails
+on an overload (the worst first), on a rated device at any depth whose
+current is not stated, on a deck, netlist, rating or statement that is
+missing or garbled, and on a command bench whose cell is rated or holds a
+rated device. On commit 3490bfe every bench is within its cell's rating: the
+fT bench holds `rfnmos_16x2` at 4.8 mA of 7.2 mA, the gain bench
+`cascode_16x2` at 3.5 mA of 7.2 mA, the mirror bench `mirror_n_1x4_w2` at
+0.8 mA of 1.8 mA and the spiral bench the `rfnmos_8x4` of its test cell at
+0 mA of 6.6 mA.
 
 Magic extracts no resistance for a ring that holds no device. A ptap ring is
 the substrate node itself, and an ntap ring carries one capacitor to the
@@ -742,8 +749,9 @@ d219a95 `rings` and `latchup` took 0.10 s over the 28 cells, and 0.01 s on
 the slowest cell (`cascode_16x2`). `make bench` times them on the largest
 cascode of the range, 32 pairs of 8 um fingers (`rules_cascode_32x8_s`).
 `make rules` then runs the bench current check `python3 -m guardtile.loads
-signoff/cells.toml` (see Results), which exits 0 to pass, 1 on an overload,
-2 when it cannot judge and 3 when it crashes.
+signoff/cells.toml` (see Results), which holds every rated device at any
+depth of a bench's cell to the current that the bench states, and exits 0 to
+pass, 1 on an overload, 2 when it cannot judge and 3 when it crashes.
 
 ## Faults
 
