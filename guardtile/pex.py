@@ -26,6 +26,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from guardtile import extracted, netlist, tech
+from guardtile.spiral import Outline, landing_cuts
 
 MODEL = "inductor2"
 OUT = Path("build/pex")
@@ -76,13 +77,14 @@ def is_spiral(cell):
 
 
 def measure(cell):
-    """w, s, d, turns and lead of a spiral cell, from its TopMetal2.
+    """w, s, d, turns and lead of a spiral cell, read from its winding, which must be what the model describes.
 
     The turns are the TopMetal2 pieces inside the marker and d follows from
     the outer extent with that count, as the kit's deck reads them. w and s
-    come from the two leads below the marker, and the lead runs from the
-    outer turn's bottom edge, which mirrors its top edge about the marker's
-    centre, to the lead's far end.
+    come from the rings where the marker's centre line crosses them. The
+    model takes one w for every ring, underpass and lead and a full TopVia2
+    array on every landing, and neither the deck nor spiral_path sees a thin
+    ring or a missing cut, so a drawing that differs is refused here.
     """
     marker = layer_region(cell, "IND").merged()
     if marker.count() != 1:
@@ -93,23 +95,96 @@ def measure(cell):
     if turns < 1:
         raise RouteError(f"{cell.name}: no TopMetal2 inside the IND marker")
     box = marker.bbox()
+    centre = box.center()
     centre_y2 = box.bottom + box.top
+
+    # ring widths and spaces on the centre line
+    line = kdb.Region(kdb.Box(box.left, centre.y - 1, box.right, centre.y + 1))
+    crossed = sorted((piece.bbox() for piece in (inside & line).merged().each()), key=lambda piece: piece.left)
+    if len(crossed) != 2 * turns:
+        raise RouteError(f"{cell.name}: the marker's centre line crosses {len(crossed)} pieces of TopMetal2, "
+                         f"not the {2 * turns} of {turns} turns")
+    widths = sorted({piece.width() for piece in crossed})
+    if len(widths) > 1:
+        raise RouteError(f"{cell.name}: the turns are not all one width, the centre line crosses rings of "
+                         f"{' and '.join(microns(width) for width in widths)} um")
+    w = widths[0]
+    sides = (crossed[:turns], crossed[turns:])
+    spaces = sorted({right.left - left.right for side in sides for left, right in zip(side, side[1:])})
+    if len(spaces) > 1:
+        raise RouteError(f"{cell.name}: the spaces between turns differ, "
+                         f"{' and '.join(microns(space) for space in spaces)} um on the centre line")
+
+    # leads
     leads = sorted((metal - marker).merged().each(), key=lambda piece: piece.bbox().left)
     if len(leads) != 2:
         raise RouteError(f"{cell.name}: a spiral has two leads outside its marker, not {len(leads)}")
     left, right = (piece.bbox() for piece in leads)
     if left.width() != right.width() or left.bottom != right.bottom:
-        raise RouteError(f"{cell.name}: the leads differ ({left} and {right}), so w cannot be read")
+        raise RouteError(f"{cell.name}: the leads differ ({left} and {right}), so they cannot be read")
     if left.top != box.bottom or right.top != box.bottom:
         raise RouteError(f"{cell.name}: a lead does not leave the marker at its bottom edge")
-    w, s = left.width(), right.left - left.right
+    if left.width() != w:
+        raise RouteError(f"{cell.name}: the winding is {microns(w)} um wide and its leads {microns(left.width())} um")
+    gap = right.left - left.right
+    s = spaces[0] if spaces else gap
+    if gap != s:
+        raise RouteError(f"{cell.name}: the leads are {microns(gap)} um apart and the turns {microns(s)} um")
+
+    for layer in ("TopMetal2", "TopMetal1"):
+        narrow = (layer_region(cell, layer) & marker).merged().width_check(w)
+        if not narrow.is_empty():
+            where = next(narrow.each()).bbox().center()
+            raise RouteError(f"{cell.name}: {layer} inside the marker is narrower than the winding's "
+                             f"{microns(w)} um at ({microns(where.x)}, {microns(where.y)}) um")
+
     top = inside.bbox().top
     outer = 2 * top - centre_y2
     lead = centre_y2 - top - left.bottom
     d = outer - 2 * turns * w - 2 * (turns - 1) * s
-    if min(w, s, d, lead) <= 0:
+    if min(d, lead) <= 0:
         raise RouteError(f"{cell.name}: cannot read the spiral (w {w}, s {s}, d {d}, lead {lead} nm)")
-    return SpiralDevice(cell.name, w, s, d, turns, lead)
+    device = SpiralDevice(cell.name, w, s, d, turns, lead)
+    check_landings(cell, device, marker, centre)
+    return device
+
+
+def check_landings(cell, device, marker, centre):
+    """Every landing of every underpass covered by both metals and holding the model's TopVia2 array, and no
+    cut inside the marker elsewhere."""
+    outline = Outline(device.w, device.s, device.d, device.turns, device.lead)
+    expected = landing_cuts(device.w)
+    cuts = layer_region(cell, "TopVia2") & marker
+    top2, top1 = layer_region(cell, "TopMetal2"), layer_region(cell, "TopMetal1")
+    landed = kdb.Region()
+    for crossing in outline.crossovers:
+        for x0, y0, x1, y1 in outline.crossing_shapes(crossing)[3]:
+            area = kdb.Region(kdb.Box(x0, y0, x1, y1).moved(centre.x, centre.y))
+            spot = area.bbox().center()
+            name = (f"the {'left' if spot.x < centre.x else 'right'} landing of the crossover between turns "
+                    f"{crossing.outer + 1} and {crossing.outer + 2} ({'top' if crossing.side > 0 else 'bottom'}, "
+                    f"at {microns(spot.x)}, {microns(spot.y)} um)")
+            for layer, region in (("TopMetal2", top2), ("TopMetal1", top1)):
+                if not (area - region).is_empty():
+                    raise RouteError(f"{cell.name}: {layer} does not cover {name}")
+            found = cuts.inside(area).count()
+            if found != expected:
+                raise RouteError(f"{cell.name}: {name} holds {cuts_text(found)}, where the model assumes "
+                                 f"{expected} for w = {microns(device.w)} um")
+            landed += area
+    stray = cuts.not_inside(landed)
+    if not stray.is_empty():
+        box = stray.bbox()
+        raise RouteError(f"{cell.name}: {cuts_text(stray.count())} inside the marker on no landing, within "
+                         f"({microns(box.left)} to {microns(box.right)}, {microns(box.bottom)} to {microns(box.top)}) um")
+
+
+def cuts_text(count):
+    return f"{count} TopVia2 {'cut' if count == 1 else 'cuts'}"
+
+
+def microns(nm):
+    return f"{nm / 1000:g}"
 
 
 def device_view(source, top_name, target):

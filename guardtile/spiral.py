@@ -54,6 +54,11 @@ def vias_across(width_nm):
     return max(1, (width_nm - 2 * TV2_ENCLOSE + TV2_SPACE) // (TV2_SIZE + TV2_SPACE))
 
 
+def landing_cuts(w_nm):
+    """TopVia2 cuts on each w by w landing of an underpass, the full array that the model assumes."""
+    return vias_across(w_nm) ** 2
+
+
 def octagon(a, b):
     """The octagon |x| <= a, |y| <= a, |x| + |y| <= b, as its vertices counter-clockwise."""
     f = b - a
@@ -419,7 +424,7 @@ class PiModel:
 
     @property
     def vias(self):
-        return vias_across(round(self.w * 1e9)) ** 2
+        return landing_cuts(round(self.w * 1e9))
 
     # inductance
     @property

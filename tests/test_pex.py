@@ -1,11 +1,13 @@
 """The project's extraction route for cells that hold spirals (guardtile.pex), on the spirals' test cells.
 
 The route's netlist must hold each spiral as one call of inductor2 with the
-drawn w, s, d, nr_r and lead, and it must keep the wiring that Magic finds
-outside the IND markers while leaving the winding to the model, so that the
-spiral's own metal is counted once. Two deliberate test bugs, applied to a
-copy of the package, show that these tests fail when the spiral's call or
-the wiring capacitance is lost.
+sizes read from its winding, and it must keep every capacitor that Magic
+finds on each net of the wiring while leaving the winding to the model, so
+that the spiral's own metal is counted once. The route refuses a spiral that
+the model does not describe, such as a thin ring or a landing with a cut
+missing. Deliberate test bugs, applied to a copy of the package, show that
+these tests fail when the spiral's call or the wiring capacitance is lost,
+and that the build fails on such a drawing.
 """
 
 import math
@@ -19,7 +21,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from guardtile import cellset, extracted, netlist, pex, spice
+from guardtile import cellset, extracted, netlist, pex, spice, tech
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.spiral import spiral
 from guardtile.spiral import Outline, PiModel
@@ -140,20 +142,40 @@ def wiring(routed):
     return bare / "wiring.spice"
 
 
+# A net whose wiring is small, such as IN (about 0.2 fF), is held to this instead of 5%.
+FLOOR_FF = 0.02
+
+
+def check_wiring_kept(path, magic_path, cell):
+    """Every net of the route's netlist carries what Magic's own netlist of the device view carries on it, within
+    5% or FLOOR_FF. Magic's netlist is read as it was written, not through the route's rewrite."""
+    for net in cell.subckt.ports:
+        routed_ff = net_capacitance_ff(path, cell.name, net)
+        magic_ff = net_capacitance_ff(magic_path, cell.name, net)
+        assert abs(routed_ff - magic_ff) <= max(0.05 * magic_ff, FLOOR_FF), (
+            f"{net}: {routed_ff:.4f} fF in the route's netlist against {magic_ff:.4f} fF in Magic's")
+
+
 def check_counted_once(path, wiring_path, cell):
-    """IN and G carry the wiring outside the marker and nothing of the winding, whose oxide capacitance is in
-    the model; the whole netlist keeps the wiring that Magic finds outside the marker."""
+    """IN and G carry nothing of the winding, whose oxide capacitance is in the model, and the whole netlist keeps
+    the wiring that Magic finds with the spiral removed."""
     half_oxide = PiModel.of(cell.params["w"], cell.params["s"], cell.params["d"], cell.params["turns"],
                             cell.params["lead"]).oxide_capacitance * 1e15 / 2
     for net in ("IN", "G"):
         routed_ff = net_capacitance_ff(path, cell.name, net)
         outside_ff = net_capacitance_ff(wiring_path, cell.name, net)
         assert abs(routed_ff - outside_ff) < 0.05 * half_oxide, (
-            f"{net}: {routed_ff:.3f} fF in the route's netlist, {outside_ff:.3f} fF of wiring outside the "
-            f"marker, against half the oxide capacitance of {half_oxide:.2f} fF")
+            f"{net}: {routed_ff:.3f} fF in the route's netlist, {outside_ff:.3f} fF with the spiral removed, "
+            f"against half the oxide capacitance of {half_oxide:.2f} fF")
     routed_total, outside_total = total_capacitance_ff(path, cell.name), total_capacitance_ff(wiring_path, cell.name)
     assert spice.agree(routed_total, outside_total, 0.05), (
-        f"the route keeps {routed_total:.2f} fF of the {outside_total:.2f} fF of wiring outside the marker")
+        f"the route keeps {routed_total:.2f} fF of the {outside_total:.2f} fF of wiring with the spiral removed")
+
+
+@pytest.mark.parametrize("arguments", TEST_CELLS, ids=lambda arguments: f"{arguments['turns']}t")
+def test_every_net_keeps_its_wiring(routed, arguments):
+    cell, path, folder = routed(arguments)
+    check_wiring_kept(path, folder / "magic.spice", cell)
 
 
 def test_the_winding_is_counted_once(routed, wiring):
@@ -161,6 +183,43 @@ def test_the_winding_is_counted_once(routed, wiring):
     check_counted_once(path, wiring, cell)
     # where the model's oxide capacitance would sit if the winding were extracted as well
     assert PiModel.of(6.0, 2.0, 60.0, 3, 20.0).oxide_capacitance * 1e15 / 2 > 20.0
+
+
+def edited(path, target, net, scale=1.0, added_ff=0.0):
+    """A copy of a route netlist with every capacitor on net scaled (0 drops them) and one more capacitor from net
+    to VSS."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("C") and any(extracted.on_net(node, net) for node in words[1:3]):
+            if scale == 0:
+                continue
+            line = " ".join([*words[:3], f"{extracted.value_of(words[3]) * scale:.6g}"])
+        lines.append(line)
+        if added_ff and words and words[0].lower() == ".ends":
+            lines.insert(-1, f"Cadded {net} VSS {added_ff}f")
+    Path(target).write_text("\n".join(lines) + "\n")
+    return target
+
+
+@pytest.mark.parametrize("net, scale, added_ff, fails", [
+    ("IN", 2.0, 0.0, True),
+    ("IN", 0.0, 0.0, True),
+    ("IN", 1.0, FLOOR_FF * 1.05, True),
+    ("IN", 1.0, FLOOR_FF * 0.95, False),
+    ("G", 1.051, 0.0, True),
+    ("G", 1.049, 0.0, False),
+    ("G", 0.949, 0.0, True),
+], ids=["IN doubled", "IN dropped", "IN just past the floor", "IN just inside the floor", "G 5.1% high",
+        "G 4.9% high", "G 5.1% low"])
+def test_a_net_that_gains_or_loses_capacitance_fails(routed, tmp_path, net, scale, added_ff, fails):
+    cell, path, folder = routed(THREE_TURNS)
+    copy = edited(path, tmp_path / "copy.spice", net, scale, added_ff)
+    if fails:
+        with pytest.raises(AssertionError, match=f"^{net}: "):
+            check_wiring_kept(copy, folder / "magic.spice", cell)
+    else:
+        check_wiring_kept(copy, folder / "magic.spice", cell)
 
 
 # ---- the deliberate test bugs, each on a copy of the package
@@ -185,10 +244,59 @@ def test_a_route_that_drops_the_spiral_fails(tmp_path):
         check_spiral_call(path, THREE_TURNS)
 
 
-def test_a_route_that_drops_the_capacitance_fails(tmp_path, wiring):
+def test_a_route_that_drops_the_capacitance_fails(tmp_path):
     cell, path = route_on_copy(tmp_path, "pex_drops_capacitance.patch", THREE_TURNS)
-    with pytest.raises(AssertionError, match="fF"):
-        check_counted_once(path, wiring, cell)
+    with pytest.raises(AssertionError, match="fF in the route's netlist"):
+        check_wiring_kept(path, path.parent / cell.name / "magic.spice", cell)
+
+
+# each deliberate test bug in the drawing, with what the route must say of the three-turn test cell
+DRAWING_BUGS = {
+    "spiral_landing_one_cut.patch": r"the left landing of the crossover between turns 1 and 2 \(top, at .* um\) "
+                                    r"holds 1 TopVia2 cut, where the model assumes 9 for w = 6 um",
+    "spiral_winding_thinned.patch": "the winding is 5 um wide and its leads 6 um",
+}
+
+
+def build_copy(folder, patch=None):
+    """Copies the package and the Makefile, applies the patch and runs make build; returns its status and output."""
+    shutil.copytree(REPO / "guardtile", folder / "guardtile", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(REPO / "Makefile", folder / "Makefile")
+    if patch:
+        assert (FAULTS / patch).read_text().startswith("Deliberate test bug:")
+        result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=folder, capture_output=True,
+                                text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    environment = dict(os.environ, PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1")
+    result = subprocess.run(["make", "--no-print-directory", "build", f"PYTHON={sys.executable}"], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def spiral_path_of(folder, cell):
+    environment = dict(os.environ, PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1")
+    return subprocess.run([sys.executable, "-m", "guardtile.rules.spiral_path", f"build/gds/{cell}.gds", cell],
+                          cwd=folder, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", sorted(DRAWING_BUGS))
+def test_the_build_refuses_a_spiral_drawn_otherwise_than_the_model(patch, tmp_path):
+    cell = spiral_gate(**THREE_TURNS).name
+    status, output = build_copy(tmp_path, patch)
+    assert status != 0, output[-3000:]
+    assert re.search(rf"pex FAIL {cell}: spiral_3t_w6_s2_d60: {DRAWING_BUGS[patch]}", output), output[-3000:]
+    assert not (tmp_path / "build" / "pex" / f"{cell}.spice").exists()
+
+    # the path is still closed, so only the route sees the change
+    traced = spiral_path_of(tmp_path, cell)
+    assert traced.returncode == 0, traced.stdout + traced.stderr
+
+
+def test_the_build_of_an_unpatched_copy_passes(tmp_path):
+    status, output = build_copy(tmp_path)
+    assert status == 0, output[-3000:]
+    for arguments in TEST_CELLS:
+        check_spiral_call(tmp_path / "build" / "pex" / f"{spiral_gate(**arguments).name}.spice", arguments)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -251,36 +359,89 @@ def test_a_missing_cell_or_file_is_refused(tmp_path, gds_cases):
         pex.extract("nothere", tmp_path, tmp_path, tmp_path / "out")
 
 
+def replace(top, layer, region):
+    shapes = top.shapes(top.layout().find_layer(*tech.LAYERS[layer]))
+    shapes.clear()
+    shapes.insert(region)
+
+
+def redraw(cell, change):
+    """The three-turn spiral with one change to its drawing. The outer ring's right side spans x from 46 to 52 um
+    on the centre line, and the leads run down from y = -52 um at x from -7 to -1 and 1 to 7 um."""
+    top = cell.top
+    outline = Outline.from_um(**THREE_TURNS, lead=20.0)
+    inner_x, outer_y = outline.tracks[0].a, outline.outer_half
+    marker = pex.layer_region(top, "IND")
+    top2, top1 = pex.layer_region(top, "TopMetal2"), pex.layer_region(top, "TopMetal1")
+    leads = top2 - marker
+    left = [piece for piece in leads.each() if piece.bbox().left < 0][0].bbox()
+    right = [piece for piece in leads.each() if piece.bbox().left > 0][0].bbox()
+    if change == "one_lead":
+        replace(top, "TopMetal2", top2 - kdb.Region(left))
+    elif change == "two_markers":
+        top.shapes(cell.layer("IND")).insert(kdb.Box(200000, 200000, 210000, 210000))
+    elif change == "no_winding":
+        replace(top, "TopMetal2", leads)
+    elif change == "lead_short":
+        replace(top, "TopMetal2", top2 - kdb.Region(kdb.Box(right.left, right.bottom, right.right, right.bottom + 1000)))
+    elif change == "centre_piece":
+        replace(top, "TopMetal2", top2 + kdb.Region(kdb.Box(-500, -500, 500, 500)))
+    elif change == "ring_5nm_thin":
+        replace(top, "TopMetal2", top2 - kdb.Region(kdb.Box(inner_x, -1000, inner_x + 5, 1000)))
+    elif change == "ring_5nm_out":
+        piece = kdb.Region(kdb.Box(inner_x, -1000, inner_x + 6000, 1000))
+        replace(top, "TopMetal2", top2 - piece + piece.moved(5, 0))
+    elif change == "leads_10nm_thin":
+        replace(top, "TopMetal2", top2 - kdb.Region(kdb.Box(left.right - 10, left.bottom, left.right, left.top))
+                - kdb.Region(kdb.Box(right.left, right.bottom, right.left + 10, right.top)))
+    elif change == "leads_5nm_apart":
+        replace(top, "TopMetal2", top2 - leads + kdb.Region(left).moved(-5, 0) + kdb.Region(right).moved(5, 0))
+    elif change == "top2_notch":
+        replace(top, "TopMetal2", top2 - kdb.Region(kdb.Box(-16000, outer_y - 5, -15000, outer_y)))
+    elif change == "top1_5nm_thin":
+        replace(top, "TopMetal1", top1.sized(-5))
+    elif change == "landing_8_cuts":
+        cuts = top.shapes(cell.layer("TopVia2"))
+        cuts.erase(min(cuts.each(), key=lambda cut: (cut.bbox().left, cut.bbox().bottom)))
+    elif change == "landing_uncovered":
+        end = min(top1.each(), key=lambda piece: piece.bbox().left).bbox()
+        replace(top, "TopMetal1", top1 - kdb.Region(kdb.Box(end.left, end.bottom, end.left + 5, end.top)))
+    elif change == "stray_cut":
+        top.shapes(cell.layer("TopVia2")).insert(kdb.Box(inner_x + 2000, 0, inner_x + 2900, 900))
+    return cell
+
+
 @pytest.mark.parametrize("change, message", [
     ("one_lead", "two leads outside its marker, not 1"),
     ("two_markers", "one IND marker, not 2"),
     ("no_winding", "no TopMetal2 inside the IND marker"),
     ("lead_short", "the leads differ"),
+    ("centre_piece", "centre line crosses 7 pieces of TopMetal2, not the 8 of 4 turns"),
+    ("ring_5nm_thin", "the turns are not all one width, the centre line crosses rings of 5.995 and 6 um"),
+    ("ring_5nm_out", "the spaces between turns differ, 2 and 2.005 um on the centre line"),
+    ("leads_10nm_thin", "the winding is 6 um wide and its leads 5.99 um"),
+    ("leads_5nm_apart", "the leads are 2.01 um apart and the turns 2 um"),
+    ("top2_notch", r"TopMetal2 inside the marker is narrower than the winding's 6 um at \(-1\d\.\d+, 5\d\.\d+\) um"),
+    ("top1_5nm_thin", "TopMetal1 inside the marker is narrower than the winding's 6 um"),
+    ("landing_8_cuts", r"spiral_3t_w6_s2_d60: the left landing of the crossover between turns \d and \d "
+                       r"\((top|bottom), at .* um\) holds 8 TopVia2 cuts, where the model assumes 9 for w = 6 um"),
+    ("landing_uncovered", "TopMetal1 does not cover the left landing of the crossover between turns"),
+    ("stray_cut", r"1 TopVia2 cut inside the marker on no landing, within \(48 to 48.9, 0 to 0.9\) um"),
 ])
-def test_a_spiral_that_cannot_be_read_is_refused(change, message):
-    cell = spiral(**THREE_TURNS)
-    top = cell.top
-    metal = top.shapes(cell.layer("TopMetal2"))
-    marker = pex.layer_region(top, "IND")
-    leads = kdb.Region(metal) - marker
-    left = [piece for piece in leads.each() if piece.bbox().left < 0][0].bbox()
-    right = [piece for piece in leads.each() if piece.bbox().left > 0][0].bbox()
-    if change == "one_lead":
-        region = kdb.Region(metal) - kdb.Region(left)
-        metal.clear()
-        metal.insert(region)
-    elif change == "two_markers":
-        top.shapes(cell.layer("IND")).insert(kdb.Box(200000, 200000, 210000, 210000))
-    elif change == "no_winding":
-        region = kdb.Region(metal) - marker
-        metal.clear()
-        metal.insert(region)
-    elif change == "lead_short":
-        region = kdb.Region(metal) - kdb.Region(kdb.Box(right.left, right.bottom, right.right, right.bottom + 1000))
-        metal.clear()
-        metal.insert(region)
+def test_a_spiral_that_the_model_does_not_describe_is_refused(change, message):
+    cell = redraw(spiral(**THREE_TURNS), change)
     with pytest.raises(pex.RouteError, match=message):
-        pex.measure(top)
+        pex.measure(cell.top)
+
+
+def test_the_landings_hold_the_cuts_of_the_model():
+    """Each landing of the cell-set spirals holds the cuts that PiModel counts in its via resistance."""
+    for arguments in TEST_CELLS:
+        cell = spiral(**{key: arguments[key] for key in ("w", "s", "d", "turns")})
+        device = pex.measure(cell.top)
+        model = PiModel.of(arguments["w"], arguments["s"], arguments["d"], arguments["turns"], 20.0)
+        cuts = pex.layer_region(cell.top, "TopVia2").count()
+        assert cuts == 2 * (device.turns - 1) * model.vias
 
 
 @pytest.mark.parametrize("name, message", [
