@@ -17,11 +17,14 @@ model and interconnect files and from quick ideal-inductor simulations, not
 results of the finished design. Rows C1 to C5 come from a second review of the
 plan against the specification. Their figures are estimates as well. Only C2
 has been run so far, on the cascode core alone, because the others concern
-parts that are not built yet. Rows S1 onwards were found while building the
-primitives.
+parts that are not built yet. Rows S1 to S10 were found while building the
+primitives. Rows X1 to X4 come from a review of the spiral's extraction route
+and the bench current check, which tried each failing case on a copy of the
+project.
 
 Status is given as of step 3b in the architecture's section Order of work
-and the ratings and hand-value repairs that followed it. A row is covered
+and the ratings, hand-value and extraction-route repairs that followed it. A
+row is covered
 when its test runs in CI now. An open row names the step that
 brings its test, and for C1 to C5 also the part that carries the fix.
 
@@ -534,6 +537,88 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        ``tests/test_shield_line.py`` with the README's tables compared with
        the code; ``tests/test_rules.py``; the refusal tests of every
        primitive.
+     - covered
+
+   * - X1
+     - The route measured a spiral from its TopMetal2 alone and read w and s
+       from the leads. Cutting each of the four landings of the three-turn
+       spiral from 9 TopVia2 cuts to 1 left DRC, LVS, ``spiral_path`` and
+       the route's netlist unchanged, so ``spiral_l`` and ``spiral_q``
+       passed on the full array's Q (16.70 at 125 C), where the model with
+       one cut per landing gives 10.97 from -1/Y12, under the row's 15. A
+       winding thinned inside the marker also left the route's netlist
+       unchanged, and only the kit's LVS caught it.
+     - high
+     - The route reads w and s where the marker's centre line crosses the
+       rings and refuses a spiral whose rings differ in width or space,
+       whose leads differ from the winding in width or gap, whose TopMetal2
+       or TopMetal1 inside the marker is narrower than w anywhere, whose
+       landing is not covered by both metals or holds another cut count
+       than the model's array for its w, or that has a cut on no landing.
+       The message names the cell, the landing and both counts, and a
+       refused spiral fails ``make build``.
+     - ``tests/test_pex.py``: the deliberate test bugs
+       ``spiral_landing_one_cut.patch`` and
+       ``spiral_winding_thinned.patch``, each of which ``spiral_path``
+       passes and ``make build`` refuses in a copy, while the unpatched
+       copy builds; a case just past every refusal (one cut missing, a ring
+       or a notch 5 nm narrow, a space or lead gap 5 nm wide, a lead 10 nm
+       narrow); 25 spirals drawn at sizes from a fixed seed over the
+       generator's range, each read exactly and none refused.
+     - covered
+
+   * - X2
+     - The bench current check passed a bench whose cell holds rated finger
+       devices inside it as having nothing to judge. The spiral test cells'
+       ``rfnmos_8x4`` (rated 6.6 mA) could be biased at 15 mA in
+       ``benches/spiral.sp`` and pass. The ring and line test cells to come
+       and the LNA are all such cells.
+     - high
+     - ``guardtile.loads`` walks the subcircuits of each driven cell's
+       netlist and judges every rated device at any depth. A bench states a
+       nested device's current by its instance path
+       (``load_xdut_xdev_ma``), and a rated device with no statement makes
+       the check unable to judge, which fails ``make rules``. The spiral
+       bench holds its device off and feeds the drain from a current
+       source of the stated 0 mA. The LNA's branch currents will be judged
+       by its own ``sp.rating_use`` row.
+     - ``tests/test_loads.py``: a nested device just past and just inside
+       its rating, one two levels down, a nested device with no statement,
+       two nested devices with unequal loads in both orders, a garbled
+       nested statement, a command on a cell with a nested rated device;
+       the real configuration, with the spiral bench's device at 0 mA of
+       6.6 mA.
+     - covered
+
+   * - X3
+     - The route's per-net wiring test allowed each of IN and G 5% of half
+       the winding's oxide capacitance (about 1.13 fF) away from Magic's
+       extraction with the spiral removed, while IN carries 0.225 fF, so
+       IN's capacitance could be dropped or multiplied by 5.
+     - medium
+     - Every net of the route's netlist is held within 5% or 0.02 fF of the
+       same net in the netlist that Magic writes for the device view, read
+       as Magic wrote it. The spiral-removed extraction cannot serve per
+       net, because Magic gives wiring drawn over the spiral's own metal
+       (IN's pin on lead LA, G's via stack on LB, the VSS strap on the
+       ring) to the spiral, which gives IN 0.822 fF there against the
+       route's 0.225 fF. It keeps the half-oxide margin for the check that
+       the winding is not counted.
+     - ``tests/test_pex.py``: every net of the four test cells; copies with
+       IN doubled, dropped and 0.021 fF high, and with G 5.1% high and low,
+       fail, while IN 0.019 fF high and G 4.9% high pass; the deliberate
+       test bug ``pex_drops_capacitance.patch``.
+     - covered
+
+   * - X4
+     - The spiral note gave 47.3 to 49.6 fF of wiring and 16.2 fF on G from
+       a run before the ratings repair redrew ``rfnmos_8x4``. A run at the
+       time of the review gave 55.22 to 57.59 fF.
+     - low
+     - The note's per-net table is computed by a test on every commit, and
+       its other figures name the run that made them.
+     - ``test_the_notes_wiring_table_is_the_routes`` in
+       ``tests/test_pex.py``.
      - covered
 
 What held

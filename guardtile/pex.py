@@ -176,7 +176,8 @@ def check_landings(cell, device, marker, centre):
     if not stray.is_empty():
         box = stray.bbox()
         raise RouteError(f"{cell.name}: {cuts_text(stray.count())} inside the marker on no landing, within "
-                         f"({microns(box.left)} to {microns(box.right)}, {microns(box.bottom)} to {microns(box.top)}) um")
+                         f"({microns(box.left)} to {microns(box.right)}, "
+                         f"{microns(box.bottom)} to {microns(box.top)}) um")
 
 
 def cuts_text(count):

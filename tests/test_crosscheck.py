@@ -204,7 +204,8 @@ def test_drain_wiring_stays_off_the_input_gate(extracted):
 # core, devices included, at 0.3 fF. The extracted core gives about 0.8 fF at
 # TT and 27 C, of which 0.28 fF is wiring and the rest is Cgd of the input
 # fingers across the cascode, which no wiring change removes.
-@pytest.mark.xfail(strict=True, reason="listed miss: the devices alone feed back about 0.5 fF, above the 0.3 fF asked")
+@pytest.mark.xfail(strict=True, reason="listed miss guardtile:miss:whole_feedback_capacitance: the devices "
+                                        "alone feed back about 0.5 fF, above the 0.3 fF asked")
 def test_whole_feedback_capacitance_within_0p3_ff(extracted, tmp_path):
     figures = bench("mag", extracted["cascode_16x2"], tmp_path / "bench", ["cfb_ff"])
     assert figures["cfb_ff"] <= 0.3

@@ -12,6 +12,7 @@ and that the build fails on such a drawing.
 
 import math
 import os
+import random
 import re
 import shutil
 import subprocess
@@ -24,7 +25,7 @@ import pytest
 from guardtile import cellset, extracted, netlist, pex, spice, tech
 from guardtile.primitives.rfnmos import rfnmos
 from guardtile.primitives.spiral import spiral
-from guardtile.spiral import Outline, PiModel
+from guardtile.spiral import Outline, PiModel, SpiralError
 from guardtile.testcells import spiral_gate
 
 REPO = Path(__file__).resolve().parents[1]
@@ -105,6 +106,29 @@ def test_measure_reads_the_drawn_geometry(arguments):
         outline.w, outline.s, outline.d, outline.turns, outline.lead)
 
 
+def test_measure_reads_spirals_drawn_over_the_range():
+    """Spirals drawn at sizes from a fixed seed over the generator's range are read exactly and none is refused,
+    since a refusal fails the build."""
+    generator = random.Random(26)
+    read = 0
+    for _ in range(200):
+        arguments = dict(w=generator.choice([2.0, 3.0, 4.5, 6.0, 10.0, 15.0, 30.0]),
+                         s=generator.choice([2.0, 2.5, 4.0, 6.0]), d=round(generator.uniform(20.0, 300.0), 2),
+                         turns=generator.randint(1, 8), lead=generator.choice([12.0, 20.0, 60.0, 120.0]))
+        try:
+            cell = spiral(**arguments)
+        except SpiralError:
+            continue
+        outline = Outline.from_um(**arguments)
+        device = pex.measure(cell.top)
+        assert (device.w, device.s, device.d, device.turns, device.lead) == (
+            outline.w, outline.s, outline.d, outline.turns, outline.lead), arguments
+        read += 1
+        if read == 25:
+            break
+    assert read == 25
+
+
 # ---- the winding counted once
 
 def net_capacitance_ff(path, cell, net):
@@ -183,6 +207,18 @@ def test_the_winding_is_counted_once(routed, wiring):
     check_counted_once(path, wiring, cell)
     # where the model's oxide capacitance would sit if the winding were extracted as well
     assert PiModel.of(6.0, 2.0, 60.0, 3, 20.0).oxide_capacitance * 1e15 / 2 > 20.0
+
+
+def test_the_notes_wiring_table_is_the_routes(routed, wiring):
+    """doc/spiral.md's table of the three-turn test cell's nets, at the 1 aF it prints."""
+    cell, path, folder = routed(THREE_TURNS)
+    text = (REPO / "doc" / "spiral.md").read_text()
+    rows = re.findall(r"^\| (IN|G|D|S|VSS) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|$", text, re.MULTILINE)
+    assert [row[0] for row in rows] == list(cell.subckt.ports)
+    for net, *printed in rows:
+        found = [net_capacitance_ff(netlist_path, cell.name, net) for netlist_path in
+                 (path, folder / "magic.spice", wiring)]
+        assert [f"{value:.3f}" for value in found] == printed, net
 
 
 def edited(path, target, net, scale=1.0, added_ff=0.0):
@@ -383,7 +419,8 @@ def redraw(cell, change):
     elif change == "no_winding":
         replace(top, "TopMetal2", leads)
     elif change == "lead_short":
-        replace(top, "TopMetal2", top2 - kdb.Region(kdb.Box(right.left, right.bottom, right.right, right.bottom + 1000)))
+        end = kdb.Box(right.left, right.bottom, right.right, right.bottom + 1000)
+        replace(top, "TopMetal2", top2 - kdb.Region(end))
     elif change == "centre_piece":
         replace(top, "TopMetal2", top2 + kdb.Region(kdb.Box(-500, -500, 500, 500)))
     elif change == "ring_5nm_thin":

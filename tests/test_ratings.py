@@ -210,7 +210,8 @@ def test_buses_carry_the_rating():
 # Every corner of the range should be rated at 0.2 mA/um. LU.b leaves room for buses of about 14 um (14 mA)
 # beside 8 um fingers, so past about 72 um of fingers the buses rate the device: 9 fingers of 8 um hold,
 # 10 do not, nor do the largest devices of the range.
-BUSES_TOO_NARROW = pytest.mark.xfail(strict=True, reason="LU.b leaves no room for buses that carry it")
+BUSES_TOO_NARROW = pytest.mark.xfail(
+    strict=True, reason="listed miss guardtile:miss:rating_*: LU.b leaves no room for buses that carry it")
 RANGE = [
     (rfnmos, dict(nf=1, wf=1.0), 1), (rfnmos, dict(nf=1, wf=8.0), 1),
     (rfnmos, dict(nf=32, wf=1.0), 32), (rfnmos, dict(nf=32, wf=2.0), 32), (rfnmos, dict(nf=9, wf=8.0), 9),

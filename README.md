@@ -189,7 +189,8 @@ guard ring, about 14 um beside 8 um fingers, and a larger device is rated by
 its buses. Every cell of the range then carries at least 0.2 mA/um up to
 about 72 um of fingers (9 fingers of 8 um, 20 of 4 um, all 32 of 2 um); the
 largest devices of the range fall short, which `tests/test_ratings.py` keeps
-as listed misses. A mirror rates its output current.
+as listed misses, each with a `guardtile:miss:rating_*` row in
+`signoff/pending` that gives its rating. A mirror rates its output current.
 
 `tests/test_ratings.py` counts the contacts, vias and stripe widths of one
 device of each kind in its drawing at every finger width from 1 to 8 um
@@ -512,15 +513,26 @@ Magic, which `signoff` extracts with, has no inductor device and reads a
 spiral as a wire from LA to LB, so a cell that holds a spiral takes its
 extracted netlist from the project's own route, `python3 -m guardtile.pex`,
 which `make build` runs and `signoff/cells.toml` names as each such cell's
-`extracted`. The route measures every spiral cell from its drawing (nr_r and
-d as the kit's deck reads them, w, s and the lead from the leads below the
-marker), removes the winding inside the IND marker from a copy of the
-layout, flattens every other subcell, and has Magic extract resistance and
-capacitance with each spiral cell as a primitive device, by `signoff`'s own
-commands for an "rc" netlist. Each spiral's call is then renamed `inductor2`
-with w, s, d, nr_r and lead. The winding, its leads and their oxide
-capacitance stay in the model alone. `doc/spiral.md` gives the route, why
-klayout-pex was not kept, and the Q that the model assumes.
+`extracted`. The route measures every spiral cell from its winding (nr_r and
+d as the kit's deck reads them, w and s where the marker's centre line
+crosses the rings, the lead from the leads below the marker), removes the
+winding inside the IND marker from a copy of the layout, flattens every
+other subcell, and has Magic extract resistance and capacitance with each
+spiral cell as a primitive device, by `signoff`'s own commands for an "rc"
+netlist. Each spiral's call is then renamed `inductor2` with w, s, d, nr_r
+and lead. The winding, its leads and their oxide capacitance stay in the
+model alone.
+
+The model assumes one width for every ring, underpass and lead and a full
+TopVia2 array on every landing, and neither the kit's deck nor `spiral_path`
+sees a thin ring or a missing cut. The route therefore refuses a spiral
+whose rings differ in width or space, whose leads differ from the winding,
+whose metal inside the marker is narrower than w anywhere, or whose landing
+holds fewer cuts than the model assumes, naming the cell, the landing and
+both counts. A refused spiral fails `make build`, so `signoff` finds no
+extracted netlist for its cell. `doc/spiral.md` gives the route, what it
+refuses, the capacitance it keeps on each net, why klayout-pex was not kept,
+and the Q that the model assumes.
 
 `guardtile/testcells.py` draws the test cell `spiral_gate`: a spiral whose
 lead LB drops through a via stack (`guardtile/primitives/via_stack.py`,
@@ -541,8 +553,9 @@ extraction and our benches over the corners, and judges every row of a
 configuration. Only a run whose last line is `SIGNOFF PASS` is signed off.
 A run that ends `SIGNOFF OPEN` has failed only on rows that stand in
 `signoff/pending`, which lists every part of the specification not yet built
-or met, and every place where `signoff` cannot serve the design (its rows
-begin with `tool:`).
+or met, every test case that the design does not meet yet (its rows begin
+with `guardtile:miss:`), and every place where `signoff` cannot serve the
+design (its rows begin with `tool:`).
 
 | configuration | contents | verdict now |
 |---|---|---|
@@ -603,7 +616,9 @@ extracted netlist and 0.70 fF in the schematic at TT and 27 C
 figure cannot reach the 0.3 fF that the cascode repair first asked for; the
 row is set at 1.0 fF with that reason, and
 `test_whole_feedback_capacitance_within_0p3_ff` in `tests/test_crosscheck.py`
-stays as a listed miss (an expected failure, printed by every pytest run).
+stays as a listed miss (an expected failure, printed by every pytest run,
+with the row `guardtile:miss:whole_feedback_capacitance` in
+`signoff/pending`).
 
 Each bench that drives a finger cell states the current it drives once, as
 `.param` or `.csparam load_xdut_ma = N` in mA, and runs at that number. The
@@ -780,7 +795,7 @@ copy of the project.
 | `guardtile/cellset.py` | the cells that `make` builds |
 | `guardtile/spiral.py` | the spiral's geometry, its pi model and the writer of `models/inductor2.spice` |
 | `guardtile/rules/` | the own checks `rings`, `latchup` and `spiral_path`, and the driver that `make rules` runs |
-| `guardtile/loads.py` | the check that holds every bench's current to the rating of the cell it drives |
+| `guardtile/loads.py` | the check that holds every bench's current to the rating of each finger device at any depth of the cell it drives |
 | `models/inductor2.spice` | the spiral model, written by `python3 -m guardtile.spiral` and committed; `make build` writes it again to `build/model/` for `[[rebuilt]]` |
 | `benches/` | ngspice decks and commands that `signoff` runs on the extracted cells |
 | `signoff/` | configurations, the locked limits copy and the pending list |

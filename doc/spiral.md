@@ -51,33 +51,92 @@ project therefore writes its own extracted netlist with
 `python3 -m guardtile.pex`, which `make build` runs on every test cell, and
 names it as the cell's `extracted` in `signoff/cells.toml`:
 
-1. Every spiral cell is measured from its drawing: nr_r is the number of
+1. Every spiral cell is measured from its winding. nr_r is the number of
    TopMetal2 pieces inside the marker and d follows from the outer extent, as
-   the kit's deck reads them, while w, s and the lead come from the two leads
-   below the marker.
-2. A device view of the layout is written. Each spiral cell keeps its leads,
+   the kit's deck reads them. w and s are read where the marker's centre line
+   crosses the rings, and the lead from the leads below the marker.
+2. The drawing is held to what the model describes, and a spiral that
+   differs is refused (see below).
+3. A device view of the layout is written. Each spiral cell keeps its leads,
    ring and labels and loses its winding inside the marker, and every other
    subcell is flattened into the top cell without its labels. Wiring of the
    top cell inside a marker is refused, because neither the deck nor the
    route would see it.
-3. Magic reads the device view with each spiral cell marked as a primitive
+4. Magic reads the device view with each spiral cell marked as a primitive
    device (`property device "primitive w=... lead=..."`) and extracts
    resistance and capacitance with the commands that `signoff` uses for its
    own "rc" netlists. A primitive's own shapes carry no parasitics.
-4. Each spiral call is renamed to `inductor2` with its ports in the order
+5. Each spiral call is renamed to `inductor2` with its ports in the order
    LA, LB, SUB, and the top cell's ports follow the schematic.
 
-The spiral's winding, its leads and their oxide capacitance are thus counted
-once, in the model. For the three-turn test cell the route's netlist holds
-0.23 fF on IN and 16.2 fF on G, against 0.82 and 16.8 fF in Magic's
-extraction of the same layout with the spiral removed, while half the model's
-oxide capacitance is 22.6 fF. These are figures of a probe run on commit
-b558845, which `test_the_winding_is_counted_once` in `tests/test_pex.py`
-repeats. It allows each net 5% of that half oxide capacitance away from the
-wiring alone, and the whole netlist 5% away from the wiring's total.
-`signoff` accepts the route's netlists: they match the schematics and hold
-47.3 to 49.6 fF of wiring, more than half of what Magic finds with the
-spiral read as metal.
+### What the route refuses
+
+The model takes one width w for every ring, underpass and lead, one space s
+between the rings and between the leads, and a full TopVia2 array on each
+w by w landing (nine cuts for w = 6 um, which is how `PiModel` counts its via
+resistance). Neither the kit's deck nor `spiral_path` sees a thin ring or a
+missing cut, because both keep the path closed, yet one 0.9 um cut is
+1.1 ohm. So the route refuses, with the cell and the place named:
+
+- rings of unequal width or unequal spaces where the centre line crosses them,
+  or a centre line that does not cross two pieces for each turn;
+- a winding whose width differs from its leads, or leads whose gap differs
+  from s;
+- TopMetal2 or TopMetal1 inside the marker that is narrower than w anywhere,
+  by KLayout's width check;
+- a landing that TopMetal2 or TopMetal1 does not cover, or that holds another
+  number of cuts than the model assumes, for example "the left landing of the
+  crossover between turns 1 and 2 (top, at -9.075, 41 um) holds 1 TopVia2
+  cut, where the model assumes 9 for w = 6 um";
+- a TopVia2 cut inside the marker on no landing.
+
+The landings are found at the places the spiral's outline gives for the
+measured w, s, d and turns. A refused spiral stops `python3 -m
+guardtile.pex` with exit 1, so `make build` fails and `signoff` finds no
+extracted netlist for the cell. Two deliberate test bugs under
+`tests/faults/`, applied to a copy by `tests/test_pex.py`, show it: one
+leaves a single cut on the first landing of every spiral, the other draws
+every ring 1 um narrower than its leads. `spiral_path` still passes both
+three-turn test cells, `make build` fails on each, and it passes on the
+unpatched copy. Before this check the route read w and s from the leads and
+passed both drawings. One cut on each of the four landings of the
+three-turn spiral adds 5.3 ohm at 125 C, and -1/Y12 of `PiModel` at 24 GHz
+then gives Q 10.97 against 16.73 with the full arrays, under the
+`spiral_q` row's 15.
+
+### Wiring counted once
+
+The spiral's winding, its leads and their oxide capacitance are counted once,
+in the model. The table gives the capacitance of each net of the three-turn
+test cell, in fF, in the route's netlist, in the netlist that Magic writes
+for the device view before the route rewrites it, and in Magic's extraction
+of the same device view with the spiral removed.
+
+| net | route's netlist | Magic, device view | Magic, spiral removed |
+|---|---|---|---|
+| IN | 0.225 | 0.225 | 0.822 |
+| G | 16.581 | 16.581 | 17.172 |
+| D | 24.208 | 24.208 | 24.208 |
+| S | 29.255 | 29.255 | 29.255 |
+| VSS | 41.851 | 41.851 | 42.806 |
+
+`test_the_notes_wiring_table_is_the_routes` in `tests/test_pex.py` computes
+the table and compares it with this one, so it holds on every commit that
+passes CI. The route keeps every net of Magic's netlist, which
+`test_every_net_keeps_its_wiring` holds within 5% or 0.02 fF on all four test
+cells. A copy with IN's capacitance doubled, dropped or raised by just over
+0.02 fF fails it, as does G 5.1% high or low.
+
+The spiral-removed extraction differs only on the nets whose wiring is drawn
+on the spiral's own metal: the top cell's IN pin over the end of lead LA,
+G's via stack over the foot of LB, and the VSS strap over the spiral's
+substrate ring. Magic gives the overlap of such wiring with a subcell to the
+subcell, and a primitive carries none, which is right here because that
+metal belongs to the spiral and its model. The removed spiral is therefore no
+per-net reference. It shows that the winding is not counted:
+`test_the_winding_is_counted_once` holds IN and G within 5% of half the
+model's oxide capacitance (22.6 fF) of it, and the whole netlist within 5% of
+its total.
 
 klayout-pex was tried on the same three-turn test cell and not kept. It
 installed from PyPI into a Python 3.12 environment (klayout-pex 0.11.1) and
