@@ -599,11 +599,12 @@ brings its test, and for C1 to C5 also the part that carries the fix.
      - Every net of the route's netlist is held within 5% or 0.02 fF of the
        same net in the netlist that Magic writes for the device view, read
        as Magic wrote it. The spiral-removed extraction cannot serve per
-       net, because Magic gives wiring drawn over the spiral's own metal
-       (IN's pin on lead LA, G's via stack on LB, the VSS strap on the
-       ring) to the spiral, which gives IN 0.822 fF there against the
-       route's 0.225 fF. It keeps the half-oxide margin for the check that
-       the winding is not counted.
+       net. It differs only where wiring is drawn on the spiral's own
+       metal (IN's pin on lead LA, G's via stack on LB, the VSS strap on
+       the ring), whose capacitance the primitive spiral takes out of the
+       route's netlist and the model holds, and it gives IN 0.822 fF
+       against the route's 0.225 fF. It keeps the half-oxide margin for the
+       check that the winding is not counted.
      - ``tests/test_pex.py``: every net of the four test cells; copies with
        IN doubled, dropped and 0.021 fF high, and with G 5.1% high and low,
        fail, while IN 0.019 fF high and G 4.9% high pass; the deliberate
@@ -612,8 +613,8 @@ brings its test, and for C1 to C5 also the part that carries the fix.
 
    * - X4
      - The spiral note gave 47.3 to 49.6 fF of wiring and 16.2 fF on G from
-       a run before the ratings repair redrew ``rfnmos_8x4``. A run at the
-       time of the review gave 55.22 to 57.59 fF.
+       a run before the ratings repair redrew ``rfnmos_8x4``. ``.ci/run``
+       on commit 559cca9 gives 55.22 to 57.59 fF.
      - low
      - The note's per-net table is computed by a test on every commit, and
        its other figures name the run that made them.

@@ -807,7 +807,7 @@ range, a three-turn spiral and the whole cell set, drawn and written to GDS
 and SPICE, `rings` and `latchup` on the cascode, and the extraction route on
 the three-turn spiral's test cell. A three-turn spiral (w = 6 um, s = 2 um,
 d = 60 um) takes 0.051 s, against a goal of 1 s (`make bench` on commit
-e659d35), and the route 3.97 s on its test cell, against a goal of
-2 minutes (`make bench` on commit b558845). The largest cascode of the
+e659d35), and the route 5.27 s on its test cell, against a goal of
+2 minutes (`make bench` on commit 559cca9). The largest cascode of the
 range is drawn in 0.054 s and judged by `rings` and `latchup` in 0.053 s,
 against goals of 1 s and 10 s (`make bench` on commit 8c7c8ec).

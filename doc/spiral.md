@@ -129,11 +129,13 @@ cells. A copy with IN's capacitance doubled, dropped or raised by just over
 
 The spiral-removed extraction differs only on the nets whose wiring is drawn
 on the spiral's own metal: the top cell's IN pin over the end of lead LA,
-G's via stack over the foot of LB, and the VSS strap over the spiral's
-substrate ring. Magic gives the overlap of such wiring with a subcell to the
-subcell, and a primitive carries none, which is right here because that
-metal belongs to the spiral and its model. The removed spiral is therefore no
-per-net reference. It shows that the winding is not counted:
+G's via stack over the foot of LB, and the VSS strap, whose last 1 um lies on
+the spiral's substrate ring. D and S touch no metal of the spiral and agree
+exactly. We read this as Magic leaving the capacitance of such an overlap to
+the subcell, which carries none as a primitive. That metal belongs to the
+spiral, whose model holds its capacitance, so the route's figure is the one
+we want, and the removed spiral is no per-net reference. It does show that
+the winding is not counted:
 `test_the_winding_is_counted_once` holds IN and G within 5% of half the
 model's oxide capacitance (22.6 fF) of it, and the whole netlist within 5% of
 its total.
@@ -153,10 +155,16 @@ Magic does.
 
 ## Sign-off figures
 
-`signoff run signoff/cells.toml` on commit b558845, with the bench
+`signoff run signoff/cells.toml`, in `.ci/run` on a fresh clone of commit
+559cca9, passes DRC and LVS of the four test cells and accepts the route's
+netlists, which hold 55.22 to 57.59 fF of wiring, more than half of what
+Magic finds with the spiral read as metal. Its rows use the bench
 `benches/spiral.sp` on the route's netlist of the three-turn test cell. The
 device is off, so it only loads G, which Y12 does not see, and the figures do
-not move with the process corner.
+not move with the process corner. Its drain is fed from a current source of
+the 0 mA that the bench states for the current check. The figures below are
+those of `signoff sim signoff/cells.toml spiral --corner tt` on the same
+clone, and the rows' worst points in the run agree with them.
 
 | row | -40 C | 27 C | 125 C | limit |
 |---|---|---|---|---|
@@ -167,6 +175,9 @@ At TT and 27 C the extracted cell gives 0.15% more inductance and 0.1% less
 Q than the model alone (1.161 nH and 19.43), which
 `test_the_spiral_bench_agrees_with_the_model` holds within 1% and 2%.
 
-The route takes 4.0 s for the three-turn test cell on one core
-(`pex_spiral_3t_gate_s` of `make bench` on commit b558845), against a goal of
-2 minutes.
+The route takes 5.27 s for the three-turn test cell on one core
+(`pex_spiral_3t_gate_s` of `python3 -m guardtile.benchmark`, which `make
+bench` runs, on commit 559cca9, pinned to one core), against a goal of
+2 minutes. On the same machine commit 899815d, before the route read the
+winding, took 5.38 s, so the new reading costs nothing that shows. A probe
+of 20 calls timed it at about 2 ms for a three-turn spiral.
