@@ -222,7 +222,7 @@ def test_the_notes_wiring_table_is_the_routes(routed, wiring):
 
 
 def edited(path, target, net, scale=1.0, added_ff=0.0):
-    """A copy of a route netlist with every capacitor on net scaled (0 drops them) and one more capacitor from net
+    """A copy of a route netlist with every capacitor on net scaled (0 drops them), and with added_ff more from net
     to VSS."""
     lines = []
     for line in Path(path).read_text().splitlines():
@@ -260,14 +260,24 @@ def test_a_net_that_gains_or_loses_capacitance_fails(routed, tmp_path, net, scal
 
 # ---- the deliberate test bugs, each on a copy of the package
 
+def patched_copy(folder, patch=None):
+    """A copy of the package and the Makefile in folder, with the deliberate test bug applied; returns the
+    environment that runs the copy."""
+    shutil.copytree(REPO / "guardtile", folder / "guardtile", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(REPO / "Makefile", folder / "Makefile")
+    if patch:
+        assert (FAULTS / patch).read_text().startswith("Deliberate test bug:")
+        result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=folder, capture_output=True,
+                                text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return dict(os.environ, PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1")
+
+
 def route_on_copy(tmp_path, patch, arguments):
     copy = tmp_path / "copy"
-    shutil.copytree(REPO / "guardtile", copy / "guardtile", ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=copy, capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    environment = patched_copy(copy, patch)
     cell = spiral_gate(**arguments)
     write_cell(cell, copy)
-    environment = dict(os.environ, PYTHONPATH=str(copy), PYTHONDONTWRITEBYTECODE="1")
     result = subprocess.run([sys.executable, "-m", "guardtile.pex", cell.name], cwd=copy, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -295,15 +305,8 @@ DRAWING_BUGS = {
 
 
 def build_copy(folder, patch=None):
-    """Copies the package and the Makefile, applies the patch and runs make build; returns its status and output."""
-    shutil.copytree(REPO / "guardtile", folder / "guardtile", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(REPO / "Makefile", folder / "Makefile")
-    if patch:
-        assert (FAULTS / patch).read_text().startswith("Deliberate test bug:")
-        result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=folder, capture_output=True,
-                                text=True)
-        assert result.returncode == 0, result.stdout + result.stderr
-    environment = dict(os.environ, PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1")
+    """Runs make build in a patched copy; returns its status and output."""
+    environment = patched_copy(folder, patch)
     result = subprocess.run(["make", "--no-print-directory", "build", f"PYTHON={sys.executable}"], cwd=folder,
                             env=environment, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
