@@ -4,7 +4,9 @@ Only the element lines that Magic writes are accepted (subcircuit instances,
 resistors and capacitors, with a + continuation), so a line that we cannot
 read stops the figure instead of being left out of it. A net's pieces are
 NET__* in an "rc" netlist from signoff and NET.tN or NET.nN in one that Magic
-writes for guardtile.pex, and they count as the net.
+writes for guardtile.pex, and they count as the net. The logical lines and
+the split into subcircuits serve the own checks and the bench current check
+as well.
 """
 
 import math
@@ -56,6 +58,44 @@ def numbered_lines(text):
 
 def logical_lines(text):
     return [line for _, line in numbered_lines(text)]
+
+
+@dataclass(frozen=True)
+class Block:
+    """One subcircuit of a netlist: its name, the number of its .subckt line and its (number, line) body."""
+    name: str
+    number: int
+    body: tuple
+
+
+def subcircuits(lines, where):
+    """The subcircuits of numbered lines and the lines outside every one of them. A .subckt inside another or
+    without a name, an .ends that closes nothing or names another subcircuit, and a subcircuit without its .ends
+    are errors, each placed by where and its line number."""
+    blocks, outside, current = [], [], None
+    for number, line in lines:
+        words = line.split()
+        card = words[0].lower()
+        if card == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}, line {number}: .subckt inside the subcircuit {current[0]}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}, line {number}: .subckt without a name")
+            current = (words[1], number, [])
+        elif card == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}, line {number}: .ends with no open subcircuit")
+            if len(words) > 1 and words[1].lower() != current[0].lower():
+                raise NetlistError(f"{where}, line {number}: .ends {words[1]} inside the subcircuit {current[0]}")
+            blocks.append(Block(current[0], current[1], tuple(current[2])))
+            current = None
+        elif current is not None:
+            current[2].append((number, line))
+        else:
+            outside.append((number, line))
+    if current is not None:
+        raise NetlistError(f"{where}: the subcircuit {current[0]} has no .ends")
+    return blocks, outside
 
 
 def read(path, cell):

@@ -114,36 +114,26 @@ def read_netlist(path):
         lines = extracted.numbered_lines(text)
     except extracted.NetlistError as error:
         raise CannotJudge(f"{path}: {error}") from None
-    found, current = {}, None
+    try:
+        blocks, _ = extracted.subcircuits(lines, path)
+    except extracted.NetlistError as error:
+        raise CannotJudge(str(error)) from None
     for number, line in lines:
-        words = netlist_words(line)
-        head = words[0].lower() if words else ""
-        if head in (".include", ".inc", ".lib"):
+        if netlist_words(line)[0].lower() in (".include", ".inc", ".lib"):
             raise CannotJudge(f"{path} line {number} reads another file ({line}), but a cell's netlist must hold "
                               f"every subcircuit that the cell uses")
-        if head == ".subckt":
-            if len(words) < 2:
-                raise CannotJudge(f"{path} line {number} opens a subcircuit with no name")
-            if current:
-                raise CannotJudge(f"{path} opens {words[1]} inside the subcircuit {current[0]}")
-            current = (words[1], number, [])
-        elif head == ".ends":
-            if not current:
-                raise CannotJudge(f"{path} line {number} ends a subcircuit that it never opened")
-            name, start, body = current
-            if name.lower() in found:
-                raise CannotJudge(f"{path} holds the subcircuit {name} twice")
-            heading = []
-            for above in reversed(raw[:start - 1]):
-                if not above.startswith("*"):
-                    break
-                heading.append(above)
-            found[name.lower()] = Subcircuit(name, read_rating(path, name, heading, body), tuple(instances(body)))
-            current = None
-        elif current:
-            current[2].append(line)
-    if current:
-        raise CannotJudge(f"{path} never ends the subcircuit {current[0]}")
+    found = {}
+    for block in blocks:
+        if block.name.lower() in found:
+            raise CannotJudge(f"{path} holds the subcircuit {block.name} twice")
+        heading = []
+        for above in reversed(raw[:block.number - 1]):
+            if not above.startswith("*"):
+                break
+            heading.append(above)
+        body = [line for _, line in block.body]
+        found[block.name.lower()] = Subcircuit(block.name, read_rating(path, block.name, heading, body),
+                                               tuple(instances(body)))
     return found
 
 

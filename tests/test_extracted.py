@@ -135,3 +135,23 @@ def test_capacitance_between_fails_without_a_capacitor(cell, first, second, mess
 ])
 def test_pieces_of_signoff_and_of_magic_count_as_their_net(node, net, inside):
     assert extracted.on_net(node, net) is inside
+
+
+def test_subcircuits_split_a_netlist_with_the_lines_outside_them():
+    text = ".subckt a X Y\nR1 X Y 1\n.ends a\nC9 X Y 1f\n.subckt b P\n.ends\n"
+    blocks, outside = extracted.subcircuits(extracted.numbered_lines(text), "case")
+    assert [(block.name, block.number, block.body) for block in blocks] == [
+        ("a", 1, ((2, "R1 X Y 1"),)), ("b", 5, ())]
+    assert outside == [(4, "C9 X Y 1f")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt a X\n.subckt b Y\n.ends b\n.ends a\n", "case, line 2: .subckt inside the subcircuit a"),
+    (".subckt\n.ends\n", "case, line 1: .subckt without a name"),
+    ("R1 X Y 1\n.ends\n", "case, line 2: .ends with no open subcircuit"),
+    (".subckt a X\n.ends b\n", "case, line 2: .ends b inside the subcircuit a"),
+    (".subckt a X\nR1 X Y 1\n", "case: the subcircuit a has no .ends"),
+])
+def test_subcircuits_that_do_not_nest_or_end_fail(text, message):
+    with pytest.raises(extracted.NetlistError, match=message):
+        extracted.subcircuits(extracted.numbered_lines(text), "case")

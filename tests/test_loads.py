@@ -110,8 +110,8 @@ UNJUDGEABLE = [
     ("clash", "names Xdut.Xa_xb.Xc and Xdut.Xa.Xb_xc alike, as load_xdut_xa_xb_xc_ma"),
     ("lost", "holds no subcircuit rfnmos_8x4, which lost_case_rfnmos_8x4 uses as Xdev"),
     ("loop", "uses loop_case inside itself (Xback in ring_case)"),
-    ("open", "never ends the subcircuit open_case"),
-    ("inner", "opens rfnmos_8x4 inside the subcircuit inner_case"),
+    ("open", "the subcircuit open_case has no .ends"),
+    ("inner", "line 5: .subckt inside the subcircuit inner_case"),
     ("include", "line 3 reads another file (.include part_case.spice), but a cell's netlist must hold"),
 ]
 

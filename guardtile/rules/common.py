@@ -94,7 +94,7 @@ class Use:
 
 
 def netlist_lines(path):
-    """The lines of a netlist as (line number, words), without comments and with + continuations joined."""
+    """The logical lines of a netlist as (line number, line), without comments and with + continuations joined."""
     path = Path(path)
     if not path.is_file():
         raise CannotJudge(f"no netlist at {path}")
@@ -106,7 +106,7 @@ def netlist_lines(path):
         line = path.read_bytes()[:error.start].count(b"\n") + 1
         raise CannotJudge(f"{path}, line {line}: not text") from None
     try:
-        return [(number, line.split()) for number, line in extracted.numbered_lines(text)]
+        return extracted.numbered_lines(text)
     except extracted.NetlistError as error:
         raise CannotJudge(f"{path}, {error}") from None
 
@@ -138,33 +138,24 @@ def netlist_devices(path, top_name):
     device or a subcircuit of the same file.
     """
     path = Path(path)
-    subckts, calls, open_name = set(), [], None
-    for number, words in netlist_lines(path):
-        where = f"{path}, line {number}"
-        card = words[0].lower()
-        if card == ".subckt":
-            if open_name is not None:
-                raise CannotJudge(f"{where}: .subckt inside the subcircuit {open_name}")
-            if len(words) < 2:
-                raise CannotJudge(f"{where}: .subckt without a name")
-            open_name = words[1]
-            subckts.add(open_name.lower())
-        elif card == ".ends":
-            if open_name is None:
-                raise CannotJudge(f"{where}: .ends with no open subcircuit")
-            if len(words) > 1 and words[1].lower() != open_name.lower():
-                raise CannotJudge(f"{where}: .ends {words[1]} inside the subcircuit {open_name}")
-            open_name = None
-        elif card.startswith("x") and open_name is not None:
-            calls.append((number, words[0], instance_model(words, where)))
-        elif card.startswith("x"):
-            raise CannotJudge(f"{where}: {words[0]} lies outside every .subckt")
-        else:
-            text = " ".join(words)
-            raise CannotJudge(f"{where}: cannot read {text[:60]!r}{'...' if len(text) > 60 else ''}")
+    try:
+        blocks, outside = extracted.subcircuits(netlist_lines(path), path)
+    except extracted.NetlistError as error:
+        raise CannotJudge(str(error)) from None
+    for number, line in outside:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            raise CannotJudge(f"{path}, line {number}: {words[0]} lies outside every .subckt")
+        raise CannotJudge(f"{path}, line {number}: cannot read {line[:60]!r}{'...' if len(line) > 60 else ''}")
 
-    if open_name is not None:
-        raise CannotJudge(f"{path}: the subcircuit {open_name} has no .ends")
+    subckts, calls = {block.name.lower() for block in blocks}, []
+    for block in blocks:
+        for number, line in block.body:
+            where = f"{path}, line {number}"
+            words = line.split()
+            if not words[0].lower().startswith("x"):
+                raise CannotJudge(f"{where}: cannot read {line[:60]!r}{'...' if len(line) > 60 else ''}")
+            calls.append((number, words[0], instance_model(words, where)))
     if not subckts:
         raise CannotJudge(f"{path} holds no .subckt")
     if top_name.lower() not in subckts:
