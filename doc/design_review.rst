@@ -545,7 +545,8 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        spiral from 9 TopVia2 cuts to 1 left DRC, LVS, ``spiral_path`` and
        the route's netlist unchanged, so ``spiral_l`` and ``spiral_q``
        passed on the full array's Q (16.70 at 125 C), where the model with
-       one cut per landing gives 10.97 from -1/Y12, under the row's 15. A
+       one cut per landing gives 10.97 from -1/Y12, under the row's 15
+       (computed by a test in ``tests/test_pex.py``). A
        winding thinned inside the marker also left the route's netlist
        unchanged, and only the kit's LVS caught it.
      - high

@@ -106,6 +106,23 @@ def test_measure_reads_the_drawn_geometry(arguments):
         outline.w, outline.s, outline.d, outline.turns, outline.lead)
 
 
+def test_one_cut_on_each_landing_takes_the_three_turn_spiral_under_the_q_row():
+    """What the cut count is worth: -1/Y12 of the model at 24 GHz and 125 C with the full arrays and with one
+    cut on each of the four landings, against the spiral_q row's 15."""
+    full = PiModel.of(6.0, 2.0, 60.0, 3, 20.0)
+
+    class OneCut(PiModel):
+        vias = 1
+
+    thin = OneCut(full.w, full.s, full.d, full.turns, full.lead, full.tech, full.ladder)
+    q = []
+    for model in (full, thin):
+        series = -1 / model.admittance(24e9, 125.0)[0][1]
+        q.append(series.imag / series.real)
+    assert [round(value, 2) for value in q] == [16.73, 10.97]
+    assert thin.dc_parts(125.0)["vias"] - full.dc_parts(125.0)["vias"] == pytest.approx(5.26, abs=0.005)
+
+
 def test_measure_reads_spirals_drawn_over_the_range():
     """Spirals drawn at sizes from a fixed seed over the generator's range are read exactly and none is refused,
     since a refusal fails the build."""

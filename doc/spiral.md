@@ -102,7 +102,9 @@ unpatched copy. Before this check the route read w and s from the leads and
 passed both drawings. One cut on each of the four landings of the
 three-turn spiral adds 5.3 ohm at 125 C, and -1/Y12 of `PiModel` at 24 GHz
 then gives Q 10.97 against 16.73 with the full arrays, under the
-`spiral_q` row's 15.
+`spiral_q` row's 15
+(`test_one_cut_on_each_landing_takes_the_three_turn_spiral_under_the_q_row`
+in `tests/test_pex.py` computes both).
 
 ### Wiring counted once
 
