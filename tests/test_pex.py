@@ -238,6 +238,75 @@ def test_the_notes_wiring_table_is_the_routes(routed, wiring):
         assert [f"{value:.3f}" for value in found] == printed, net
 
 
+# ---- the fingers' model switches
+
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
+
+
+def is_finger(words):
+    """Whether a netlist line's words call a kit MOSFET, the last word that is no assignment."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return bool(words) and words[0][0].lower() == "x" and bool(nodes) and nodes[-1] in MOSFETS
+
+
+def finger_switches(path):
+    """(w, l, the other assignments) of every kit MOSFET line of a netlist, in its order."""
+    fingers = []
+    for line in extracted.logical_lines(Path(path).read_text()):
+        words = line.split()
+        if not is_finger(words):
+            continue
+        assignments = dict(word.split("=", 1) for word in words if "=" in word)
+        switches = {key: value for key, value in assignments.items() if key not in SIZES}
+        fingers.append((assignments["w"], assignments["l"], switches))
+    return fingers
+
+
+@pytest.mark.parametrize("arguments", TEST_CELLS, ids=lambda arguments: f"{arguments['turns']}t")
+def test_every_finger_carries_the_switches_that_signoff_writes_for_its_device(routed, extract, arguments):
+    """The route writes each finger of rfnmos_8x4 as signoff's own extraction of that cell does, so the kit's
+    card takes the RF network and the extracted wiring in place of its own estimate."""
+    _, path, _ = routed(arguments)
+    signoffs = finger_switches(extract("rfnmos_8x4")["rfnmos_8x4"])
+    assert signoffs == [("4u", "0.13u", {"pre_layout": "0", "rfmode": "1"})] * 8
+    assert finger_switches(path) == signoffs
+
+
+def with_switches(text):
+    """A netlist's text with pre_layout=0 rfmode=1 on every kit MOSFET line, in place of any it had."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if is_finger(words):
+            words = [word for word in words if word.split("=")[0] not in ("pre_layout", "rfmode")]
+            line = " ".join([*words, "pre_layout=0", "rfmode=1"])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def input_impedance(path, folder):
+    """Z at IN of the three-turn test cell at 24 GHz, TT and 27 C, with the device at 4.8 mA."""
+    bench = (CASES / "input_impedance.sp").read_text().splitlines()
+    deck = [bench[0].lstrip("* "), *spice.corner_lines("tt", 27.0),
+            f".include {REPO / 'models' / 'inductor2.spice'}", f".include {path}",
+            f"Xdut in g d 0 0 {spiral_gate(**THREE_TURNS).name}", *bench[1:]]
+    found = spice.run("\n".join(deck) + "\n", folder, ["id_ma", "zin_re_ohm", "zin_im_ohm"])
+    return complex(found["zin_re_ohm"], found["zin_im_ohm"])
+
+
+def test_the_input_impedance_is_that_of_the_fingers_with_their_switches(routed, tmp_path):
+    """Missing switches move the reactance at IN by about 23 ohm and its resistance by 1.6 ohm, so each part
+    must agree within 0.5 ohm with the same netlist given pre_layout=0 rfmode=1 on every finger."""
+    _, path, _ = routed(THREE_TURNS)
+    switched = tmp_path / "switched.spice"
+    switched.write_text(with_switches(path.read_text()))
+    routed_z = input_impedance(path, tmp_path / "routed")
+    switched_z = input_impedance(switched, tmp_path / "switched")
+    assert abs(routed_z.real - switched_z.real) < 0.5 and abs(routed_z.imag - switched_z.imag) < 0.5, (
+        f"{routed_z:.2f} ohm on the route's netlist against {switched_z:.2f} ohm with the switches written in")
+
+
 def edited(path, target, net, scale=1.0, added_ff=0.0):
     """A copy of a route netlist with every capacitor on net scaled (0 drops them), and with added_ff more from net
     to VSS."""
