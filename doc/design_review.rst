@@ -18,7 +18,7 @@ results of the finished design. Rows C1 to C5 come from a second review of the
 plan against the specification. Their figures are estimates as well. Only C2
 has been run so far, on the cascode core alone, because the others concern
 parts that are not built yet. Rows S1 to S10 were found while building the
-primitives. Rows X1 to X4 come from a review of the spiral's extraction route
+primitives. Rows X1 to X5 come from reviews of the spiral's extraction route
 and the bench current check, which tried each failing case on a copy of the
 project.
 
@@ -621,6 +621,15 @@ brings its test, and for C1 to C5 also the part that carries the fix.
        its other figures name the run that made them.
      - ``test_the_notes_wiring_table_is_the_routes`` in
        ``tests/test_pex.py``.
+     - covered
+
+   * - X5
+     - The route wrote fingers without rfmode=1 and pre_layout=0. Z at IN at
+       24 GHz was 19.6 + j103.9 ohm, not 21.2 + j80.3 (``tests/test_pex.py``
+       on commit 69cd853).
+     - high
+     - Fingers take their schematic devices' switches, or are refused.
+     - ``tests/test_pex.py``
      - covered
 
 What held

@@ -11,7 +11,9 @@ resistance and capacitance with the commands that signoff uses for its own
 "rc" netlists, and we rename each spiral's call to the model subcircuit
 inductor2 with its ports in the order LA LB SUB. The primitive's own shapes
 carry no parasitics, so the winding, its leads and their oxide capacitance
-are counted once, in the model.
+are counted once, in the model. Each kit MOSFET is matched to its device in
+the schematic and written with pre_layout=0 and that device's rfmode, as
+signoff writes them in its own extractions.
 """
 
 import multiprocessing
@@ -20,6 +22,7 @@ import re
 import subprocess
 import sys
 import time
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,6 +38,11 @@ SCHEMATIC = Path("build/netlist")
 
 WINDING = ("TopMetal1", "TopVia2", "TopMetal2")
 FINISHED = "SCRIPT FINISHED"
+
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MAGIC_PARAMETERS = {"w", "l", "ad", "as", "pd", "ps"}
+SCHEMATIC_PARAMETERS = {"w", "l", "ng", "rfmode"}
+PIECE = re.compile(r"^(.+)\.[tn]\d+$")
 
 
 class RouteError(RuntimeError):
@@ -184,6 +192,36 @@ def cuts_text(count):
     return f"{count} TopVia2 {'cut' if count == 1 else 'cuts'}"
 
 
+@dataclass(frozen=True)
+class Finger:
+    """A kit MOSFET by what the schematic and Magic both name: model, w and l in nm, and the ports of the top
+    cell on its gate, channel and bulk ("" for a net inside the cell). Drain and source are one channel."""
+    model: str
+    w: int
+    l: int
+    gate: str
+    channel: tuple
+    bulk: str
+
+    @classmethod
+    def of(cls, model, assignments, nodes, net):
+        drain, gate, source, bulk = (net(node) for node in nodes)
+        return cls(model, nanometres(assignments["w"]), nanometres(assignments["l"]), gate,
+                   tuple(sorted((drain, source))), bulk)
+
+    def text(self):
+        name = lambda net: net or "an inner net"
+        return (f"{self.model} w={microns(self.w)}u l={microns(self.l)}u with gate on {name(self.gate)}, "
+                f"channel on {' and '.join(map(name, self.channel))} and bulk on {name(self.bulk)}")
+
+
+def nanometres(text):
+    try:
+        return round(extracted.value_of(text) * 1e9)
+    except extracted.NetlistError as error:
+        raise RouteError(str(error)) from None
+
+
 def microns(nm):
     return f"{nm / 1000:g}"
 
@@ -298,6 +336,78 @@ def schematic_ports(path, cell):
     raise RouteError(f"{path} holds no subcircuit {cell}")
 
 
+def schematic_fingers(path, cell):
+    """Every kit MOSFET of the schematic's cell at any depth, with its rfmode (None where it has none)."""
+    if not Path(path).is_file():
+        raise RouteError(f"no {path}")
+    try:
+        lines = extracted.numbered_lines(Path(path).read_text())
+        blocks, _ = extracted.subcircuits(lines, path)
+    except extracted.NetlistError as error:
+        raise RouteError(str(error)) from None
+    headers, ports, opening = {}, {}, dict(lines)
+    for block in blocks:
+        if block.name in headers:
+            raise RouteError(f"{path} holds the subcircuit {block.name} twice")
+        headers[block.name], ports[block.name] = block, opening[block.number].split()[2:]
+    if cell not in headers:
+        raise RouteError(f"{path} holds no subcircuit {cell}")
+    fingers = []
+
+    def walk(block, nets, above):
+        def net(node):
+            return nets.get(node, "")
+
+        for number, line in block.body:
+            words = line.split()
+            if words[0][0].lower() != "x":
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                raise RouteError(f"{path}, line {number}: cannot read {line!r}")
+            used = nodes.pop()
+            if used in MOSFETS:
+                assignments = dict(word.split("=", 1) for word in words if "=" in word)
+                if len(nodes) != 4 or not {"w", "l"} <= set(assignments) <= SCHEMATIC_PARAMETERS:
+                    raise RouteError(f"{path}, line {number}: cannot match {line!r} to an extracted device")
+                if assignments.get("ng", "1") != "1":
+                    raise RouteError(f"{path}, line {number}: {words[0]} has ng={assignments['ng']}, where Magic "
+                                     f"writes a device per finger")
+                fingers.append((Finger.of(used, assignments, nodes, net), assignments.get("rfmode")))
+            elif used in headers:
+                if used in above:
+                    raise RouteError(f"{path}, line {number}: {used} is used inside itself")
+                if len(nodes) != len(ports[used]):
+                    raise RouteError(f"{path}, line {number}: {words[0]} gives {used} {len(nodes)} nodes, "
+                                     f"not {len(ports[used])}")
+                walk(headers[used], {formal: net(node) for formal, node in zip(ports[used], nodes)},
+                     above | {used})
+
+    walk(headers[cell], {port: port for port in ports[cell]}, {cell})
+    return fingers
+
+
+def matched_switches(found, schematic, where):
+    """The switches that each extracted finger takes from its schematic device. The extraction must hold the
+    schematic's fingers exactly, and fingers alike in all that both name must agree in rfmode."""
+    wanted, got = Counter(finger for finger, _ in schematic), Counter(found)
+    differences = [f"the extraction holds {got[finger]} {finger.text()}, where the schematic holds {wanted[finger]}"
+                   for finger in sorted(wanted.keys() | got.keys(), key=Finger.text) if wanted[finger] != got[finger]]
+    if differences:
+        raise RouteError(f"{where}: {'; '.join(differences)}")
+    modes = {}
+    for finger, mode in schematic:
+        modes.setdefault(finger, set()).add(mode)
+    switches = {}
+    for finger, found_modes in modes.items():
+        if len(found_modes) > 1:
+            raise RouteError(f"{where}: the schematic gives {finger.text()} more than one rfmode, so the extraction "
+                             f"cannot tell which finger takes which")
+        mode = found_modes.pop()
+        switches[finger] = ["pre_layout=0"] + ([] if mode is None else [f"rfmode={mode}"])
+    return switches
+
+
 def netlist_lines(path):
     try:
         return extracted.logical_lines(Path(path).read_text())
@@ -305,11 +415,18 @@ def netlist_lines(path):
         raise RouteError(f"{path}: {error}") from None
 
 
-def rewrite(raw, top_name, ports, spirals, orders):
-    """The netlist as the route hands it on: the schematic's port order and each spiral as inductor2."""
+def rewrite(raw, top_name, ports, spirals, orders, schematic):
+    """The netlist as the route hands it on: the schematic's port order, each spiral as inductor2 and each finger
+    with the switches of its schematic device, schematic being schematic_fingers of the cell."""
     by_cell = {spiral.cell: spiral for spiral in spirals}
     found = {name: 0 for name in by_cell}
-    out, inside, seen_top = [], False, False
+    out, fingers, inside, seen_top = [], {}, False, False
+
+    def port(node):
+        piece = PIECE.match(node)
+        base = piece.group(1) if piece and node not in ports else node
+        return base if base in ports else ""
+
     for line in netlist_lines(raw):
         words = line.split()
         keyword = words[0].lower()
@@ -335,6 +452,8 @@ def rewrite(raw, top_name, ports, spirals, orders):
             out.append(" ".join(words))
         elif keyword[0] == "x":
             nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                raise RouteError(f"{raw}: cannot read {line!r}")
             model = nodes.pop()
             if model in by_cell:
                 if len(nodes) != 3:
@@ -344,6 +463,12 @@ def rewrite(raw, top_name, ports, spirals, orders):
                 instance = netlist.Instance(words[0], (named["LA"], named["LB"], named["SUB"]), MODEL,
                                             by_cell[model].parameters())
                 out.append(instance.line())
+            elif model in MOSFETS:
+                assignments = dict(word.split("=", 1) for word in words if "=" in word)
+                if len(nodes) != 4 or set(assignments) != MAGIC_PARAMETERS:
+                    raise RouteError(f"{raw}: cannot read {line!r}")
+                fingers[len(out)] = Finger.of(model, assignments, nodes, port)
+                out.append(line)
             else:
                 out.append(line)
         else:
@@ -353,6 +478,9 @@ def rewrite(raw, top_name, ports, spirals, orders):
     missing = [name for name, count in found.items() if count == 0]
     if missing:
         raise RouteError(f"{raw}: Magic wrote no call of the spiral {', '.join(missing)}")
+    switches = matched_switches(list(fingers.values()), schematic, raw)
+    for index, finger in fingers.items():
+        out[index] = " ".join([out[index], *switches[finger]])
     return out
 
 
@@ -377,7 +505,7 @@ def extract(cell, gds_dir=GDS, schematic_dir=SCHEMATIC, out=OUT):
     raw = folder / "magic.spice"
     if not raw.is_file():
         raise RouteError(f"Magic wrote no netlist for {cell}; see {folder}/extract.log")
-    lines = rewrite(raw, cell, schematic_ports(schematic, cell), spirals, orders)
+    lines = rewrite(raw, cell, schematic_ports(schematic, cell), spirals, orders, schematic_fingers(schematic, cell))
     header = (f"* {target}, written by python3 -m guardtile.pex from Magic's extraction of {source}, "
               f"with {', '.join(spiral.cell for spiral in spirals)} as {MODEL}")
     target.write_text("\n".join([header, *lines]) + "\n")

@@ -3,11 +3,13 @@
 The route's netlist must hold each spiral as one call of inductor2 with the
 sizes read from its winding, and it must keep every capacitor that Magic
 finds on each net of the wiring while leaving the winding to the model, so
-that the spiral's own metal is counted once. The route refuses a spiral that
+that the spiral's own metal is counted once. Each finger must carry the model
+switches that signoff writes for its device. The route refuses a spiral that
 the model does not describe, such as a thin ring or a landing with a cut
-missing. Deliberate test bugs, applied to a copy of the package, show that
-these tests fail when the spiral's call or the wiring capacitance is lost,
-and that the build fails on such a drawing.
+missing, and fingers that it cannot match to the schematic. Deliberate test
+bugs, applied to a copy of the package, show that these tests fail when the
+spiral's call, the wiring capacitance or the fingers' switches are lost, and
+that the build fails on such a drawing.
 """
 
 import math
@@ -178,7 +180,8 @@ def wiring(routed):
     bare.mkdir()
     layout.write(str(bare / "wiring.gds"))
     pex.run_magic(bare, pex.magic_script("wiring.gds", cell.name, [], "magic.spice"))
-    lines = pex.rewrite(bare / "magic.spice", cell.name, list(cell.subckt.ports), [], {})
+    schematic = pex.schematic_fingers(folder.parents[1] / "netlist" / f"{cell.name}.spice", cell.name)
+    lines = pex.rewrite(bare / "magic.spice", cell.name, list(cell.subckt.ports), [], {}, schematic)
     (bare / "wiring.spice").write_text("\n".join(lines) + "\n")
     return bare / "wiring.spice"
 
@@ -263,14 +266,25 @@ def finger_switches(path):
     return fingers
 
 
+@pytest.fixture(scope="module")
+def signoffs_fingers(extract):
+    """The fingers of rfnmos_8x4 as signoff's own extraction of that cell writes them."""
+    fingers = finger_switches(extract("rfnmos_8x4")["rfnmos_8x4"])
+    assert fingers == [("4u", "0.13u", {"pre_layout": "0", "rfmode": "1"})] * 8
+    return fingers
+
+
 @pytest.mark.parametrize("arguments", TEST_CELLS, ids=lambda arguments: f"{arguments['turns']}t")
-def test_every_finger_carries_the_switches_that_signoff_writes_for_its_device(routed, extract, arguments):
+def test_every_finger_carries_the_switches_that_signoff_writes_for_its_device(routed, signoffs_fingers, arguments):
     """The route writes each finger of rfnmos_8x4 as signoff's own extraction of that cell does, so the kit's
     card takes the RF network and the extracted wiring in place of its own estimate."""
     _, path, _ = routed(arguments)
-    signoffs = finger_switches(extract("rfnmos_8x4")["rfnmos_8x4"])
-    assert signoffs == [("4u", "0.13u", {"pre_layout": "0", "rfmode": "1"})] * 8
-    assert finger_switches(path) == signoffs
+    check_switches(path, signoffs_fingers)
+
+
+def check_switches(path, expected):
+    found = finger_switches(path)
+    assert found == expected, f"{path} writes the first finger as {found[:1]}, signoff as {expected[:1]}"
 
 
 def with_switches(text):
@@ -380,6 +394,12 @@ def test_a_route_that_drops_the_capacitance_fails(tmp_path):
     cell, path = route_on_copy(tmp_path, "pex_drops_capacitance.patch", THREE_TURNS)
     with pytest.raises(AssertionError, match="fF in the route's netlist"):
         check_wiring_kept(path, path.parent / cell.name / "magic.spice", cell)
+
+
+def test_a_route_that_drops_the_switches_fails(tmp_path, signoffs_fingers):
+    _, path = route_on_copy(tmp_path, "pex_drops_switches.patch", THREE_TURNS)
+    with pytest.raises(AssertionError, match=r"writes the first finger as \[\('4u', '0.13u', \{\}\)\]"):
+        check_switches(path, signoffs_fingers)
 
 
 # each deliberate test bug in the drawing, with what the route must say of the three-turn test cell
@@ -581,17 +601,85 @@ def test_the_landings_hold_the_cuts_of_the_model():
 def test_a_garbled_or_incomplete_magic_netlist_fails(name, message):
     coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
     with pytest.raises((pex.RouteError, FileNotFoundError), match=message):
-        pex.rewrite(CASES / name, "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]})
+        pex.rewrite(CASES / name, "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]},
+                    pex.schematic_fingers(CASES / "schematic.spice", "top"))
 
 
 def test_a_magic_netlist_is_rewritten_with_the_model_and_the_schematic_ports():
     coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
     lines = pex.rewrite(CASES / "magic.spice", "top", ["IN", "G", "D", "VSS"], [coil],
-                        {"coil": pex.port_order(CASES / "coil.ext")})
+                        {"coil": pex.port_order(CASES / "coil.ext")},
+                        pex.schematic_fingers(CASES / "schematic.spice", "top"))
     assert lines[0] == ".subckt top IN G D VSS"
     assert lines[1] == "Xcoil_0 IN G VSS inductor2 w=6u s=2u d=60u nr_r=3 lead=20u"
+    assert lines[2] == ("X0 D G.t1 VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u "
+                        "pre_layout=0 rfmode=1")
     assert "C1 G.n0 VSS 0.5f" in lines
     assert lines[-1] == ".ends"
+
+
+def test_the_schematic_fingers_are_read_at_every_depth():
+    finger = lambda gate, channel, rfmode: (pex.Finger("sg13_lv_nmos", 2000, 130, gate, channel, "VSS"), rfmode)
+    assert pex.schematic_fingers(CASES / "schematic_nested.spice", "top") == [
+        finger("IN", ("", "VSS"), "1"), finger("BIAS", ("", "OUT"), "1"), finger("BIAS", ("BIAS", "VSS"), None)]
+
+
+def test_each_finger_takes_the_switches_of_its_own_device():
+    """The cascode's fingers and a mirror finger of the same size, told apart by the ports that they touch."""
+    lines = pex.rewrite(CASES / "magic_nested.spice", "top", ["OUT", "IN", "BIAS", "VSS"], [], {},
+                        pex.schematic_fingers(CASES / "schematic_nested.spice", "top"))
+    switches = {line.split()[0]: line.split("l=0.13u ")[1] for line in lines if "sg13_lv_nmos" in line}
+    assert switches == {"X0": "pre_layout=0 rfmode=1", "X1": "pre_layout=0 rfmode=1", "X2": "pre_layout=0"}
+
+
+FINGER = "X0 D G.t1 VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u"
+SCHEMATIC_FINGER = "XM1 D G S B sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1"
+
+
+@pytest.mark.parametrize("edits, message", [
+    pytest.param([("magic", FINGER, FINGER + "\n" + FINGER.replace("X0", "X1"))],
+                 r"holds 2 sg13_lv_nmos w=4u l=0.13u with gate on G, .* where the schematic holds 1", id="extra"),
+    pytest.param([("magic", FINGER, "")], r"holds 0 sg13_lv_nmos .* where the schematic holds 1", id="lost"),
+    pytest.param([("magic", "w=4u", "w=4.005u")], r"holds 1 sg13_lv_nmos w=4.005u .* where the schematic holds 0",
+                 id="wider"),
+    pytest.param([("magic", "G.t1", "a_0_0#")], "holds 0 sg13_lv_nmos w=4u l=0.13u with gate on G, .* holds 1; "
+                 "the extraction holds 1 sg13_lv_nmos w=4u l=0.13u with gate on an inner net", id="inner-gate"),
+    pytest.param([("magic", "D G.t1 VSS VSS", "D G.t1 D VSS")], r"channel on D and D .* the schematic holds 0",
+                 id="other-channel"),
+    pytest.param([("magic", "l=0.13u", "l=0.13u rfmode=0")], "cannot read 'X0", id="magic-switch"),
+    pytest.param([("schematic", "ng=1", "ng=2")], "XM1 has ng=2", id="ng"),
+    pytest.param([("schematic", "ng=1", "ng=1 m=2")], "cannot match 'XM1", id="m"),
+    pytest.param([("schematic", "XM1 D G S B", "XM1 D G S")], "cannot match 'XM1", id="three-nodes"),
+    pytest.param([("schematic", SCHEMATIC_FINGER, SCHEMATIC_FINGER + "\n" + SCHEMATIC_FINGER.replace(" rfmode=1", "").replace("M1", "M2")),
+                  ("magic", FINGER, FINGER + "\n" + FINGER.replace("X0", "X1"))],
+                 "gives sg13_lv_nmos w=4u l=0.13u .* more than one rfmode", id="alike"),
+    pytest.param([("schematic", "Xdev D G VSS VSS finger", "Xdev D G VSS finger")], "gives finger 3 nodes, not 4",
+                 id="instance-nodes"),
+    pytest.param([("schematic", "XM1 D G S B", "Xloop D G S B finger\nXM1 D G S B")], "finger is used inside itself",
+                 id="self-use"),
+    pytest.param([("schematic", ".subckt top", ".subckt other"), ("schematic", ".ends top", ".ends other")],
+                 "holds no subcircuit top", id="no-top"),
+    pytest.param([("schematic", ".ends coil", ".ends coil\n.subckt coil LA LB SUB\n.ends coil")],
+                 "holds the subcircuit coil twice", id="twice"),
+    pytest.param([("schematic", ".ends top", "")], "the subcircuit top has no .ends", id="unended"),
+    pytest.param([("schematic", "Xind IN G VSS coil", "Xind")], "cannot read 'Xind'", id="bare-instance"),
+])
+def test_fingers_that_cannot_be_matched_to_the_schematic_fail(tmp_path, edits, message):
+    texts = {name: (CASES / f"{name}.spice").read_text() for name in ("magic", "schematic")}
+    for name, old, new in edits:
+        assert old in texts[name]
+        texts[name] = texts[name].replace(old, new, 1)
+    for name, text in texts.items():
+        (tmp_path / f"{name}.spice").write_text(text)
+    coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
+    with pytest.raises(pex.RouteError, match=message):
+        pex.rewrite(tmp_path / "magic.spice", "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]},
+                    pex.schematic_fingers(tmp_path / "schematic.spice", "top"))
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(pex.RouteError, match="no .*nothere.spice"):
+        pex.schematic_fingers(tmp_path / "nothere.spice", "top")
 
 
 @pytest.mark.parametrize("name, order", [

@@ -521,7 +521,9 @@ other subcell, and has Magic extract resistance and capacitance with each
 spiral cell as a primitive device, by `signoff`'s own commands for an "rc"
 netlist. Each spiral's call is then renamed `inductor2` with w, s, d, nr_r
 and lead. The winding, its leads and their oxide capacitance stay in the
-model alone.
+model alone. Every kit MOSFET is written with `pre_layout=0` and the
+`rfmode` of its schematic device, as `signoff` writes them, and an
+extraction whose fingers cannot be matched to the schematic's is refused.
 
 The model assumes one width for every ring, underpass and lead and a full
 TopVia2 array on every landing, and neither the kit's deck nor `spiral_path`

@@ -65,7 +65,16 @@ names it as the cell's `extracted` in `signoff/cells.toml`:
 4. Magic reads the device view with each spiral cell marked as a primitive
    device (`property device "primitive w=... lead=..."`) and extracts
    resistance and capacitance with the commands that `signoff` uses for its
-   own "rc" netlists. A primitive's own shapes carry no parasitics.
+   own "rc" netlists. A primitive's own shapes carry no parasitics. Every
+   kit MOSFET is written with `pre_layout=0` and the `rfmode` of its
+   schematic device, as `signoff` writes them in its own extractions, so
+   the kit's card takes its RF gate and substrate network and leaves the
+   wiring to Magic's extraction instead of adding its own estimate. A
+   finger is matched to its device by model, w, l and the ports on its
+   gate, channel and bulk. The route refuses an extraction whose fingers
+   differ from the schematic's in number or kind, and a schematic in which
+   two fingers that agree in all of these carry different rfmode values,
+   since the extraction cannot tell them apart.
 5. Each spiral call is renamed to `inductor2` with its ports in the order
    LA, LB, SUB, and the top cell's ports follow the schematic.
 
