@@ -597,7 +597,7 @@ ring, whose cells have not changed since.
 | `mirror_ratio` | IOUT / IREF of the 1:4 nMOS mirror of 2 um fingers, 0.2 mA into IREF, IOUT at the voltage of IREF | 4.0014 at SS, -40 C (4.0001 at FF, 125 C) | 3.96 to 4.04 |
 | `cmim_c` | capacitance from Im(Y) at 10 MHz, 4 x 4 units of 10 x 10 um | 2.678 pF at SS, 125 C (2.196 pF at FF, -40 C) | 2.135 to 2.717 pF |
 | `rppd_r` | DC resistance, six segments of 0.5 x 10 um | 28.12 kohm at FF, -40 C (35.05 kohm at SS, 125 C) | 20 to 100 kohm |
-| `guard_ring_c` | capacitance of the ntap ring around a 40 x 20 um box to the substrate | 8.65 fF at every corner | at most 10 fF |
+| `guard_ring_c` | capacitance of the ntap ring around a 40 x 20 um box to the substrate as extracted, which is the Metal1 fringe alone and leaves out the NWell junction that Magic does not extract | 8.65 fF at every corner | at most 10 fF |
 | `shield_line_c` | capacitance at 1 MHz of the 50 x 10 um line to its shield | no value: the cell cannot be extracted | 3.8 to 8.8 fF |
 | `spiral_l` | inductance at 24 GHz from -1/Y12 between IN and G of the three-turn spiral's test cell | 1.172 nH at 125 C (1.156 nH at -40 C) | 1.126 to 1.196 nH |
 | `spiral_q` | Im / Re of the same -1/Y12 | 16.70 at 125 C (22.25 at -40 C) | at least 15 |
