@@ -328,16 +328,9 @@ def port_order(ext_file):
     return names
 
 
-def schematic_ports(path, cell):
-    for line in netlist_lines(path):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise RouteError(f"{path} holds no subcircuit {cell}")
-
-
-def schematic_fingers(path, cell):
-    """Every kit MOSFET of the schematic's cell at any depth, with its rfmode (None where it has none)."""
+def read_schematic(path, cell):
+    """The ports of the schematic's cell, and every kit MOSFET in it at any depth with its rfmode (None where it
+    has none)."""
     if not Path(path).is_file():
         raise RouteError(f"no {path}")
     try:
@@ -384,7 +377,7 @@ def schematic_fingers(path, cell):
                      above | {used})
 
     walk(headers[cell], {port: port for port in ports[cell]}, {cell})
-    return fingers
+    return ports[cell], fingers
 
 
 def matched_switches(found, schematic, where):
@@ -417,7 +410,7 @@ def netlist_lines(path):
 
 def rewrite(raw, top_name, ports, spirals, orders, schematic):
     """The netlist as the route hands it on: the schematic's port order, each spiral as inductor2 and each finger
-    with the switches of its schematic device, schematic being schematic_fingers of the cell."""
+    with the switches of its schematic device, schematic being the fingers that read_schematic gives."""
     by_cell = {spiral.cell: spiral for spiral in spirals}
     found = {name: 0 for name in by_cell}
     out, fingers, inside, seen_top = [], {}, False, False
@@ -505,7 +498,8 @@ def extract(cell, gds_dir=GDS, schematic_dir=SCHEMATIC, out=OUT):
     raw = folder / "magic.spice"
     if not raw.is_file():
         raise RouteError(f"Magic wrote no netlist for {cell}; see {folder}/extract.log")
-    lines = rewrite(raw, cell, schematic_ports(schematic, cell), spirals, orders, schematic_fingers(schematic, cell))
+    ports, fingers = read_schematic(schematic, cell)
+    lines = rewrite(raw, cell, ports, spirals, orders, fingers)
     header = (f"* {target}, written by python3 -m guardtile.pex from Magic's extraction of {source}, "
               f"with {', '.join(spiral.cell for spiral in spirals)} as {MODEL}")
     target.write_text("\n".join([header, *lines]) + "\n")

@@ -180,7 +180,7 @@ def wiring(routed):
     bare.mkdir()
     layout.write(str(bare / "wiring.gds"))
     pex.run_magic(bare, pex.magic_script("wiring.gds", cell.name, [], "magic.spice"))
-    schematic = pex.schematic_fingers(folder.parents[1] / "netlist" / f"{cell.name}.spice", cell.name)
+    schematic = pex.read_schematic(folder.parents[1] / "netlist" / f"{cell.name}.spice", cell.name)[1]
     lines = pex.rewrite(bare / "magic.spice", cell.name, list(cell.subckt.ports), [], {}, schematic)
     (bare / "wiring.spice").write_text("\n".join(lines) + "\n")
     return bare / "wiring.spice"
@@ -602,14 +602,14 @@ def test_a_garbled_or_incomplete_magic_netlist_fails(name, message):
     coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
     with pytest.raises((pex.RouteError, FileNotFoundError), match=message):
         pex.rewrite(CASES / name, "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]},
-                    pex.schematic_fingers(CASES / "schematic.spice", "top"))
+                    pex.read_schematic(CASES / "schematic.spice", "top")[1])
 
 
 def test_a_magic_netlist_is_rewritten_with_the_model_and_the_schematic_ports():
     coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
     lines = pex.rewrite(CASES / "magic.spice", "top", ["IN", "G", "D", "VSS"], [coil],
                         {"coil": pex.port_order(CASES / "coil.ext")},
-                        pex.schematic_fingers(CASES / "schematic.spice", "top"))
+                        pex.read_schematic(CASES / "schematic.spice", "top")[1])
     assert lines[0] == ".subckt top IN G D VSS"
     assert lines[1] == "Xcoil_0 IN G VSS inductor2 w=6u s=2u d=60u nr_r=3 lead=20u"
     assert lines[2] == ("X0 D G.t1 VSS VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.13u "
@@ -620,14 +620,16 @@ def test_a_magic_netlist_is_rewritten_with_the_model_and_the_schematic_ports():
 
 def test_the_schematic_fingers_are_read_at_every_depth():
     finger = lambda gate, channel, rfmode: (pex.Finger("sg13_lv_nmos", 2000, 130, gate, channel, "VSS"), rfmode)
-    assert pex.schematic_fingers(CASES / "schematic_nested.spice", "top") == [
+    ports, fingers = pex.read_schematic(CASES / "schematic_nested.spice", "top")
+    assert ports == ["OUT", "IN", "BIAS", "VSS"]
+    assert fingers == [
         finger("IN", ("", "VSS"), "1"), finger("BIAS", ("", "OUT"), "1"), finger("BIAS", ("BIAS", "VSS"), None)]
 
 
 def test_each_finger_takes_the_switches_of_its_own_device():
     """The cascode's fingers and a mirror finger of the same size, told apart by the ports that they touch."""
     lines = pex.rewrite(CASES / "magic_nested.spice", "top", ["OUT", "IN", "BIAS", "VSS"], [], {},
-                        pex.schematic_fingers(CASES / "schematic_nested.spice", "top"))
+                        pex.read_schematic(CASES / "schematic_nested.spice", "top")[1])
     switches = {line.split()[0]: line.split("l=0.13u ")[1] for line in lines if "sg13_lv_nmos" in line}
     assert switches == {"X0": "pre_layout=0 rfmode=1", "X1": "pre_layout=0 rfmode=1", "X2": "pre_layout=0"}
 
@@ -647,6 +649,9 @@ SCHEMATIC_FINGER = "XM1 D G S B sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1"
     pytest.param([("magic", "D G.t1 VSS VSS", "D G.t1 D VSS")], r"channel on D and D .* the schematic holds 0",
                  id="other-channel"),
     pytest.param([("magic", "l=0.13u", "l=0.13u rfmode=0")], "cannot read 'X0", id="magic-switch"),
+    pytest.param([("magic", "X0 D G.t1 VSS VSS", "X0 D G.t1 VSS")], "cannot read 'X0", id="magic-three-nodes"),
+    pytest.param([("magic", "w=4u", "w=4uu")], "'4uu' is not a value", id="magic-garbled-w"),
+    pytest.param([("schematic", "w=4u", "w=four")], "'four' is not a value", id="schematic-garbled-w"),
     pytest.param([("schematic", "ng=1", "ng=2")], "XM1 has ng=2", id="ng"),
     pytest.param([("schematic", "ng=1", "ng=1 m=2")], "cannot match 'XM1", id="m"),
     pytest.param([("schematic", "XM1 D G S B", "XM1 D G S")], "cannot match 'XM1", id="three-nodes"),
@@ -674,12 +679,12 @@ def test_fingers_that_cannot_be_matched_to_the_schematic_fail(tmp_path, edits, m
     coil = pex.SpiralDevice("coil", 6000, 2000, 60000, 3, 20000)
     with pytest.raises(pex.RouteError, match=message):
         pex.rewrite(tmp_path / "magic.spice", "top", ["IN", "G", "D", "VSS"], [coil], {"coil": ["SUB", "LA", "LB"]},
-                    pex.schematic_fingers(tmp_path / "schematic.spice", "top"))
+                    pex.read_schematic(tmp_path / "schematic.spice", "top")[1])
 
 
 def test_a_missing_schematic_fails(tmp_path):
     with pytest.raises(pex.RouteError, match="no .*nothere.spice"):
-        pex.schematic_fingers(tmp_path / "nothere.spice", "top")
+        pex.read_schematic(tmp_path / "nothere.spice", "top")
 
 
 @pytest.mark.parametrize("name, order", [
